@@ -1,0 +1,73 @@
+.subckt cint ap am bp bm vss
+* ap/am take the top plates, bp/bm the bottom plates, which carry the substrate capacitance and face the driven side
+* 8 um square units: 96 fF each from the kit's 1.5 fF/um2 plus fringe, 16 units a side
+xcp1 ap bp cap_cmim w=8u l=8u
+xcp2 ap bp cap_cmim w=8u l=8u
+xcp3 ap bp cap_cmim w=8u l=8u
+xcp4 ap bp cap_cmim w=8u l=8u
+xcp5 ap bp cap_cmim w=8u l=8u
+xcp6 ap bp cap_cmim w=8u l=8u
+xcp7 ap bp cap_cmim w=8u l=8u
+xcp8 ap bp cap_cmim w=8u l=8u
+xcp9 ap bp cap_cmim w=8u l=8u
+xcp10 ap bp cap_cmim w=8u l=8u
+xcp11 ap bp cap_cmim w=8u l=8u
+xcp12 ap bp cap_cmim w=8u l=8u
+xcp13 ap bp cap_cmim w=8u l=8u
+xcp14 ap bp cap_cmim w=8u l=8u
+xcp15 ap bp cap_cmim w=8u l=8u
+xcp16 ap bp cap_cmim w=8u l=8u
+xcm1 am bm cap_cmim w=8u l=8u
+xcm2 am bm cap_cmim w=8u l=8u
+xcm3 am bm cap_cmim w=8u l=8u
+xcm4 am bm cap_cmim w=8u l=8u
+xcm5 am bm cap_cmim w=8u l=8u
+xcm6 am bm cap_cmim w=8u l=8u
+xcm7 am bm cap_cmim w=8u l=8u
+xcm8 am bm cap_cmim w=8u l=8u
+xcm9 am bm cap_cmim w=8u l=8u
+xcm10 am bm cap_cmim w=8u l=8u
+xcm11 am bm cap_cmim w=8u l=8u
+xcm12 am bm cap_cmim w=8u l=8u
+xcm13 am bm cap_cmim w=8u l=8u
+xcm14 am bm cap_cmim w=8u l=8u
+xcm15 am bm cap_cmim w=8u l=8u
+xcm16 am bm cap_cmim w=8u l=8u
+
+* bottom plate to substrate, about 1 fF a unit, and plate wiring
+cbp bp vss 16f
+cbm bm vss 16f
+cwap ap vss 3f
+cwam am vss 3f
+
+* dummy ring
+* the 4 x 8 array gets a ring of 28 units with both plates on vss, so they carry no charge in simulation
+xcd1 vss vss cap_cmim w=8u l=8u
+xcd2 vss vss cap_cmim w=8u l=8u
+xcd3 vss vss cap_cmim w=8u l=8u
+xcd4 vss vss cap_cmim w=8u l=8u
+xcd5 vss vss cap_cmim w=8u l=8u
+xcd6 vss vss cap_cmim w=8u l=8u
+xcd7 vss vss cap_cmim w=8u l=8u
+xcd8 vss vss cap_cmim w=8u l=8u
+xcd9 vss vss cap_cmim w=8u l=8u
+xcd10 vss vss cap_cmim w=8u l=8u
+xcd11 vss vss cap_cmim w=8u l=8u
+xcd12 vss vss cap_cmim w=8u l=8u
+xcd13 vss vss cap_cmim w=8u l=8u
+xcd14 vss vss cap_cmim w=8u l=8u
+xcd15 vss vss cap_cmim w=8u l=8u
+xcd16 vss vss cap_cmim w=8u l=8u
+xcd17 vss vss cap_cmim w=8u l=8u
+xcd18 vss vss cap_cmim w=8u l=8u
+xcd19 vss vss cap_cmim w=8u l=8u
+xcd20 vss vss cap_cmim w=8u l=8u
+xcd21 vss vss cap_cmim w=8u l=8u
+xcd22 vss vss cap_cmim w=8u l=8u
+xcd23 vss vss cap_cmim w=8u l=8u
+xcd24 vss vss cap_cmim w=8u l=8u
+xcd25 vss vss cap_cmim w=8u l=8u
+xcd26 vss vss cap_cmim w=8u l=8u
+xcd27 vss vss cap_cmim w=8u l=8u
+xcd28 vss vss cap_cmim w=8u l=8u
+.ends cint

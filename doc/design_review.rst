@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit design by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand and with small numerical
+calculations, and nothing was simulated. A second reading of the plan and the specification added case S1.
+Every fix below is part of the design. A case whose part is not built yet names the part that will carry its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 5-bit trim with a 20 mV untrimmed and 10 mV comparator offset budget pins the first search at code 31 at
+       slow_cold and leaves up to 3.5 mV at fast_hot after the average is rounded.
+     - blocks offset_calibrated, model_offset
+     - The budgets are 12 mV untrimmed and 6 mV comparator offset (4 sigma). The trim unit is a copy of the OTA
+       bias, so the output LSB stays between 1.16 and 1.5 mV. The average of the two codes rounds half up against
+       the one-sided error of each search. The specification fixes 5 bits, so a sixth bit was not added.
+     - Waiting for the model: forced offsets of plus and minus 12 mV and 6 mV in all four sign combinations at each
+       corner's LSB, and the logic bench with searches pinned at both code ends. Transistors: the calibration bench.
+   * - R2
+     - A shunt input short that closes 1 us after enable leaves a DAC code across the input, and the search trims
+       it out as offset (6.5 mV with the DAC at full scale).
+     - blocks offset_calibrated
+     - isolate is in the reset state of cal_ctrl. Series tg_in gates open the input behind the source resistors and
+       tg ties hold both sampling plates at vcmo.
+     - Calibration bench. The variants with the DAC at plus and minus full scale and with a running tone, and the
+       en-low pulse at 4 us, are waiting for the corner work.
+   * - R3
+     - done rose 8 clocks after the final code while the output still rang (5.0 mV at done).
+     - blocks offset_calibrated
+     - done rises 40 clocks after the final code.
+     - Calibration bench, offset at done and 0.5 us later.
+   * - R4
+     - Decision waits assumed a 160 ns pole. The slow pair is at 184 ns and rings with 27.5% overshoot, so a
+       16-LSB step still carries 0.3 LSB after 28 clocks.
+     - degrades offset_calibrated
+     - Waits by step size from the ringing envelope: 60 clocks at start, 28, 23, 18 and 13 for steps of 8 to 1 LSB,
+       and 33 for the first swapped trial.
+     - Coefficient script, residue at each wait (tests/test_coefficients.py).
+   * - R5
+     - One OTA cell with three loads. INT1 and INT2 lightly loaded have 53 degrees of margin integrating and about
+       19 degrees holding.
+     - blocks stability, stability_cm
+     - 1.6 pF padding on the INT1 and INT2 outputs, so every OTA drives about 2.9 pF integrating and 2.0 pF holding.
+     - Stability bench, every OTA in both phases, differential and common mode.
+   * - R6
+     - V2 swings 0.213 V a side at 625 kHz and V1 passes 0.3 V a side above 1.85 MHz at full scale at 1.08 V.
+     - degrades thd
+     - Swing budget of 0.25 V a side with at most 0.1 V saturation voltage per stacked device. Full scale is stated
+       up to 1.85 MHz at 1.08 V.
+     - THD bench prints the peak swing of every OTA output beside thd_db.
+   * - R7
+     - Phases of 11.5 ns with gaps up to 1.0 ns and a 0.5 ns early lead leave a 10.96 ns transfer window at
+       slow_cold with a 40 ps duty skew.
+     - degrades settling
+     - Gaps of 0.2 to 0.7 ns and early leads of 0.2 to 0.4 ns, for an 11.4 ns window at 49.5% to 50.5% duty.
+     - Clock generator bench at both duty cycles and every corner. The fast and cold crossing is waiting for the
+       corner work.
+   * - R8
+     - 60 dB of DC gain at a feedback factor of 0.75 leaves 0.133% static error, and six time constants leave 0.25%.
+     - degrades settling
+     - DC gain of at least 66 dB at every corner, a 6.9 time-constant budget and a folding-pole ratio of at least 3.
+     - Stability bench (dc_gain_db, pole_ratio) and the settling bench.
+   * - R9
+     - 130 to 490 CPU minutes for the whole sign-off.
+     - blocks CI
+     - A 200 CPU-minute cap, 3 seeds for the calibration rows, benches sized to their measurement, and the cost of
+       one calibration run measured early.
+     - The CPU time of the calibration bench is recorded in the README, and the CI log records the wall time.
+   * - S1
+     - The 3 mV limit on transistors must hold on the mismatch seed with the largest untrimmed offset. Three
+       arbitrary seeds can all sit in the middle of the trim range, so a trim DAC that compresses at its outer
+       codes would pass unseen.
+     - blocks offset_calibrated
+     - At each corner the untrimmed offset of every model seed is taken from short block runs, and the seed with
+       the largest one becomes one of the three transistor calibration samples.
+     - Waiting for the model and its per-seed block runs. Listed in signoff/pending.

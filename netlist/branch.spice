@@ -1,0 +1,22 @@
+* switched-capacitor branch of 0.5 pF: the driven plate takes a in phase s and b in phase t,
+* the top plate rests on vcmi in phase s and joins the virtual ground vg in phase t, so each
+* cycle moves C (v(a) - v(b)) into vg. The top-plate switches run on the early phases, which
+* open first (bottom-plate sampling).
+.subckt branch a b vg vcmi s sb se seb t tb te teb vdd vss
+xsa a bot s sb vdd vss tg
+xsb b bot t tb vdd vss tg
+xsr top vcmi se seb vdd vss tg
+xsv top vg te teb vdd vss tg
+
+* five 8 um units, matched to the 16-unit integrating capacitors
+xc1 top bot cap_cmim w=8u l=8u
+xc2 top bot cap_cmim w=8u l=8u
+xc3 top bot cap_cmim w=8u l=8u
+xc4 top bot cap_cmim w=8u l=8u
+xc5 top bot cap_cmim w=8u l=8u
+
+* bottom plate, about 1 fF a unit, and wiring
+cbot bot vss 5f
+cwbot bot vss 4f
+cwtop top vss 3f
+.ends branch

@@ -1,0 +1,65 @@
+* third-order LDI leapfrog, fully differential. INT1 and INT3 integrate in ph2, INT2 in ph1.
+* Each output drives the integrating capacitor bottom plates, so the top plates sit on the virtual grounds.
+.subckt filter inp inn outp outn clk en ibias trim4 trim3 trim2 trim1 trim0 isolate isolateb swap swapb strobe comp vdd vss
+
+* clocks, bias and references
+xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss clkgen
+xbias ibias en vbp vbpc vbnc vbn vdd vss bias
+xref en vcmo vcmi vdd vss vref
+
+* input isolation
+* the series gates open the path behind the source resistors and the ties hold the sampling plates at vcmo
+xisop inp xinp isolateb isolate vdd vss tg_in
+xison inn xinn isolateb isolate vdd vss tg_in
+xtiep xinp vcmo isolate isolateb vdd vss tg
+xtien xinn vcmo isolate isolateb vdd vss tg
+
+* INT1
+xota1 g1p g1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd vss ota
+xc01 g1n g1p v1p v1n vss cint
+xcl1 vss vss v1p v1n vss cint
+xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+
+* INT2
+xota2 g2p g2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd vss ota
+xc02a g2n g2p v2p v2n vss cint
+xc02b g2n g2p v2p v2n vss cint
+xcl2 vss vss v2p v2n vss cint
+xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
+xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
+
+* INT3 with the offset trim
+xota3 g3p g3n outp outn vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 trimn3 vdd vss ota
+xc03 g3n g3p outp outn vss cint
+xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xtrim trim4 trim3 trim2 trim1 trim0 vbn trimp3 trimn3 vdd vss trimdac
+
+* comparator behind the swap gates
+xswpp outp cinp swapb swap vdd vss tg
+xswnn outn cinn swapb swap vdd vss tg
+xswpn outp cinn swap swapb vdd vss tg
+xswnp outn cinp swap swapb vdd vss tg
+xcmp cinp cinn strobe comp vdd vss comparator
+
+* estimated wiring
+cwg1p g1p vss 5f
+cwg1n g1n vss 5f
+cwg2p g2p vss 5f
+cwg2n g2n vss 5f
+cwg3p g3p vss 5f
+cwg3n g3n vss 5f
+cwv1p v1p vss 20f
+cwv1n v1n vss 20f
+cwv2p v2p vss 20f
+cwv2n v2n vss 20f
+cwop outp vss 20f
+cwon outn vss 20f
+cwxp xinp vss 10f
+cwxn xinn vss 10f
+cwcp cinp vss 5f
+cwcn cinn vss 5f
+.ends filter

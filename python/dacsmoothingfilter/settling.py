@@ -1,0 +1,60 @@
+import numpy as np
+
+from .spectrum import checked_number, checked_waveform
+
+
+def settle_time(t, v, t_start, t_end, tolerance=1e-3):
+    """Time from t_start after which v stays within tolerance of the step of v(t_end).
+
+    The step is v(t_end) - v(t_start), both found by linear interpolation, and the
+    band is tolerance times its magnitude. The result is the last time in the
+    window at which |v - v(t_end)| exceeds the band, less t_start.
+    """
+    t, v = checked_waveform(t, v)
+    t_start = checked_number(t_start, "t_start")
+    t_end = checked_number(t_end, "t_end")
+    tolerance = checked_number(tolerance, "tolerance", positive=True)
+    if tolerance >= 1.0:
+        raise ValueError(f"tolerance must be below 1, got {tolerance}")
+    if t_end <= t_start:
+        raise ValueError(f"t_end ({t_end:g} s) must follow t_start ({t_start:g} s)")
+    if t_start < t[0] or t_end > t[-1]:
+        raise ValueError(
+            f"window {t_start:g} s to {t_end:g} s is not inside the data "
+            f"({t[0]:g} s to {t[-1]:g} s)"
+        )
+
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_end, t, v)]))
+    final = values[-1]
+    step = final - values[0]
+    scale = np.max(np.abs(values))
+    if step == 0.0 or abs(step) <= 1e-12 * scale:
+        raise ValueError("the step between t_start and t_end is zero")
+    band = tolerance * abs(step)
+
+    error = values - final
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        return 0.0
+
+    # the last sample outside the band is followed by one inside it, and the
+    # band edge is crossed once on the straight line between them
+    last = outside[-1]
+    edge = np.copysign(band, error[last])
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return float(crossing - t_start)
+
+
+def worst(values):
+    """Largest of a set of figures, such as the settling times of several integrators."""
+    if values is None:
+        raise ValueError("values are required")
+    array = np.asarray(values, dtype=float).ravel()
+    if array.size == 0:
+        raise ValueError("values must not be empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("values must be finite")
+    return float(np.max(array))

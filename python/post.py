@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Figures of the transient benches, from the waveforms that each deck writes into $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from dacsmoothingfilter import distortion, settling, spectrum
+
+
+def load(name, columns):
+    """Read a wrdata file: one time column and one value column for every vector."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise SystemExit(f"post: {path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 100:
+        raise SystemExit(f"post: {path} has {data.shape} values, expected {2 * columns} columns")
+    time = data[:, 0]
+    values = [data[:, 2 * index + 1] for index in range(columns)]
+    return time, values
+
+
+def amplitude(time, value, frequency, start, periods):
+    magnitude, _ = spectrum.tone(time, value, frequency, start, periods)
+    return magnitude
+
+
+def image():
+    time, (vout,) = load("image.txt", 1)
+    tone = amplitude(time, vout, 1e6, 1.5e-6, 1)
+    alias = amplitude(time, vout, 9e6, 1.5e-6, 9)
+    print(f"tone_vpp = {2 * tone:.6g}")
+    print(f"image_db = {20 * math.log10(tone / alias):.4g}")
+
+
+def response():
+    gains = {}
+    for label, frequency, periods in (("250k", 250e3, 1), ("1m", 1e6, 1), ("9m", 9e6, 9)):
+        time, (vout,) = load(f"response_{label}.txt", 1)
+        # the differential input amplitude is 0.4 V
+        gains[label] = 20 * math.log10(amplitude(time, vout, frequency, 1e-6, periods) / 0.4)
+        print(f"gain_{label}_db = {gains[label]:.5g}")
+    print(f"flatness_db = {abs(gains['1m'] - gains['250k']):.4g}")
+    print(f"attenuation_db = {gains['250k'] - gains['9m']:.4g}")
+
+
+def thd():
+    time, (vout,) = load("thd.txt", 1)
+    print(f"output_vpp = {2 * amplitude(time, vout, 625e3, 2e-6, 1):.5g}")
+    print(f"thd_db = {distortion.thd_db(time, vout, 625e3, 2e-6, 1):.4g}")
+
+
+def phase_starts(time, phase, supply, after):
+    """Rising 50% crossings of a clock phase after a given time."""
+    level = phase - supply / 2
+    rising = np.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
+    starts = []
+    for index in rising:
+        fraction = -level[index] / (level[index + 1] - level[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        if crossing > after:
+            starts.append(crossing)
+    return starts
+
+
+def phase_ends(time, phase, supply, starts):
+    level = phase - supply / 2
+    falling = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    ends = []
+    for start in starts:
+        later = [time[index] for index in falling if time[index] > start]
+        if not later:
+            break
+        ends.append(later[0])
+    return ends
+
+
+def settle():
+    time, (v1, v2, v3, ph1, ph2, ph1e, ph2e, supply) = load("settling.txt", 8)
+    step_time = 1.0e-6
+    # INT1 and INT3 integrate in ph2, INT2 in ph1; a phase ends when its early phase opens the virtual ground
+    for name, vout, phase, early in (("int1", v1, ph2, ph2e), ("int2", v2, ph1, ph1e), ("int3", v3, ph2, ph2e)):
+        starts = phase_starts(time, phase, supply, step_time)[:8]
+        ends = phase_ends(time, early, supply, starts)
+        windows = list(zip(starts, ends))
+        if not windows:
+            raise SystemExit(f"post: no {name} integration phase after the step")
+        steps = [abs(np.interp(end, time, vout) - np.interp(start, time, vout)) for start, end in windows]
+        start, end = windows[int(np.argmax(steps))]
+        result = settling.settle_time(time, vout, start, end)
+        print(f"step_{name}_v = {max(steps):.4g}")
+        print(f"settle_ns = {result * 1e9:.4g}")
+
+
+BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {'|'.join(BENCHES)}")
+    BENCHES[sys.argv[1]]()

@@ -40,34 +40,6 @@ cbm bm vss 16f
 cwap ap vss 3f
 cwam am vss 3f
 
-* dummy ring
-* the 4 x 8 array gets a ring of 28 units with both plates on vss, so they carry no charge in simulation
-xcd1 vss vss cap_cmim w=8u l=8u
-xcd2 vss vss cap_cmim w=8u l=8u
-xcd3 vss vss cap_cmim w=8u l=8u
-xcd4 vss vss cap_cmim w=8u l=8u
-xcd5 vss vss cap_cmim w=8u l=8u
-xcd6 vss vss cap_cmim w=8u l=8u
-xcd7 vss vss cap_cmim w=8u l=8u
-xcd8 vss vss cap_cmim w=8u l=8u
-xcd9 vss vss cap_cmim w=8u l=8u
-xcd10 vss vss cap_cmim w=8u l=8u
-xcd11 vss vss cap_cmim w=8u l=8u
-xcd12 vss vss cap_cmim w=8u l=8u
-xcd13 vss vss cap_cmim w=8u l=8u
-xcd14 vss vss cap_cmim w=8u l=8u
-xcd15 vss vss cap_cmim w=8u l=8u
-xcd16 vss vss cap_cmim w=8u l=8u
-xcd17 vss vss cap_cmim w=8u l=8u
-xcd18 vss vss cap_cmim w=8u l=8u
-xcd19 vss vss cap_cmim w=8u l=8u
-xcd20 vss vss cap_cmim w=8u l=8u
-xcd21 vss vss cap_cmim w=8u l=8u
-xcd22 vss vss cap_cmim w=8u l=8u
-xcd23 vss vss cap_cmim w=8u l=8u
-xcd24 vss vss cap_cmim w=8u l=8u
-xcd25 vss vss cap_cmim w=8u l=8u
-xcd26 vss vss cap_cmim w=8u l=8u
-xcd27 vss vss cap_cmim w=8u l=8u
-xcd28 vss vss cap_cmim w=8u l=8u
+* the drawn array gets a ring of 28 dummy units with both plates on vss; they carry no charge,
+* and LVS drops shorted dummies, so they are left out of the schematic
 .ends cint

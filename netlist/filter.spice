@@ -36,7 +36,7 @@ xota3 g3p g3n outp outn vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 tri
 xc03 g3n g3p outp outn vss cint
 xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
 xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
-xtrim trim4 trim3 trim2 trim1 trim0 vbn trimp3 trimn3 vdd vss trimdac
+xtrim trim4 trim3 trim2 trim1 trim0 vbp trimp3 trimn3 vdd vss trimdac
 
 * comparator behind the swap gates
 xswpp outp cinp swapb swap vdd vss tg

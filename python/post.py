@@ -54,45 +54,42 @@ def thd():
     print(f"thd_db = {distortion.thd_db(time, vout, 625e3, 2e-6, 1):.4g}")
 
 
-def phase_starts(time, phase, supply, after):
-    """Rising 50% crossings of a clock phase after a given time."""
-    level = phase - supply / 2
-    rising = np.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
-    starts = []
-    for index in rising:
-        fraction = -level[index] / (level[index + 1] - level[index])
-        crossing = time[index] + fraction * (time[index + 1] - time[index])
-        if crossing > after:
-            starts.append(crossing)
-    return starts
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def phase_ends(time, phase, supply, starts):
-    level = phase - supply / 2
-    falling = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
-    ends = []
+def integration_windows(time, phase, early, supply, after, count):
+    """Start of each integration phase (50% rising) and the moment its early phase starts to open
+    the virtual ground (90% falling), so that the switch glitch stays out of the final value."""
+    high = float(np.median(supply))
+    starts = [start for start in crossings(time, phase, high / 2, True) if start > after][:count]
+    ends = crossings(time, early, 0.9 * high, False)
+    windows = []
     for start in starts:
-        later = [time[index] for index in falling if time[index] > start]
-        if not later:
-            break
-        ends.append(later[0])
-    return ends
+        later = ends[ends > start]
+        if later.size:
+            windows.append((start, later[0]))
+    return windows
 
 
 def settle():
     time, (v1, v2, v3, ph1, ph2, ph1e, ph2e, supply) = load("settling.txt", 8)
     step_time = 1.0e-6
-    # INT1 and INT3 integrate in ph2, INT2 in ph1; a phase ends when its early phase opens the virtual ground
+    # INT1 and INT3 integrate in ph2, INT2 in ph1; the largest step of the response is judged
     for name, vout, phase, early in (("int1", v1, ph2, ph2e), ("int2", v2, ph1, ph1e), ("int3", v3, ph2, ph2e)):
-        starts = phase_starts(time, phase, supply, step_time)[:8]
-        ends = phase_ends(time, early, supply, starts)
-        windows = list(zip(starts, ends))
+        windows = integration_windows(time, phase, early, supply, step_time, 24)
         if not windows:
             raise SystemExit(f"post: no {name} integration phase after the step")
         steps = [abs(np.interp(end, time, vout) - np.interp(start, time, vout)) for start, end in windows]
         start, end = windows[int(np.argmax(steps))]
         result = settling.settle_time(time, vout, start, end)
         print(f"step_{name}_v = {max(steps):.4g}")
+        print(f"window_{name}_ns = {(end - start) * 1e9:.4g}")
         print(f"settle_ns = {result * 1e9:.4g}")
 
 

@@ -1,7 +1,23 @@
 RTL       := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 COSIM_DIR := build/cosim
+CONFIGS   := $(wildcard signoff/*.toml)
+LIMITS    := $(wildcard signoff/*.limits.toml)
+JOBS      ?= $(shell nproc)
 
-.PHONY: cosim test
+setup: cosim
+	python3 -m pip install --quiet --disable-pip-version-check scipy pytest
+
+check: test signoff
+
+# every configuration in signoff/, whole; the included limits files are not configurations
+signoff: cosim
+	@echo 'signoff/pending:' && cat signoff/pending
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run -j $(JOBS) $$config || exit 1; done
+
+coefficients:
+	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
+
+.PHONY: setup check signoff cosim test coefficients
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

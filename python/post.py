@@ -93,7 +93,34 @@ def settle():
         print(f"settle_ns = {result * 1e9:.4g}")
 
 
-BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle}
+def startup():
+    enable_time = 25e-9
+    for rail in ("1", "0"):
+        time, (cm1, cm2, cm3, supply, clock) = load(f"startup_{rail}.txt", 5)
+        target = float(np.median(supply)) / 2
+        edges = crossings(time, clock, target, True)
+        if edges.size < 20:
+            raise SystemExit(f"post: startup_{rail}.txt holds {edges.size} clock edges")
+        # the common mode is judged as its average over each clock period, so that the
+        # switching steps within a period do not count as unsettled
+        last = enable_time
+        worst_final = 0.0
+        for name, cm in (("int1", cm1), ("int2", cm2), ("int3", cm3)):
+            for begin, end in zip(edges[:-1], edges[1:]):
+                inside = (time >= begin) & (time < end)
+                error = abs(np.trapezoid(cm[inside], time[inside]) / (time[inside][-1] - time[inside][0]) - target)
+                if error > 0.02:
+                    last = max(last, end)
+            final = abs(np.mean(cm[time > edges[-2]]) - target)
+            worst_final = max(worst_final, final)
+        if last >= edges[-1]:
+            # not settled within the run, so the run length stands as a lower bound
+            print(f"unsettled_rail = {rail}")
+        print(f"final_error_mv = {worst_final * 1e3:.3g}")
+        print(f"settle_us = {(last - enable_time) * 1e6:.4g}")
+
+
+BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle, "startup": startup}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

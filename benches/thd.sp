@@ -1,0 +1,39 @@
+THD at 625 kHz for 0.8 Vpp differential output, with the peak swing of every OTA output
+.include $ROOT/netlist/branch.spice
+.include $ROOT/netlist/filter.spice
+.include $ROOT/benches/harness.spice
+
+* full-scale sine behind 1 kOhm a side; 2 us let the 1.65 MHz ringing of the start die below -90 dB
+.param vcm={vdd/2} amp=0.4 ftone=625k
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 10n {vdd})
+vsinp sinp 0 sin({vcm} {amp} {ftone})
+vsinn sinn 0 sin({vcm} {-amp} {ftone})
+rsourcep sinp inp 1k
+rsourcen sinn inn 1k
+xh clk ibias outp outn vdd 0 harness
+
+* trim at code 16, input connected, comparator idle
+xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
+
+.control
+save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n) v(xf.vcmo)
+tran 1n 3.6u uic
+wrdata thd.txt v(outp)-v(outn)
+
+* peak swing a side about vcmo over the analysed period
+meas tran vcmo avg v(xf.vcmo) from=2u to=3.6u
+meas tran high1 max v(xf.v1p) from=2u to=3.6u
+meas tran low1 min v(xf.v1p) from=2u to=3.6u
+meas tran high2 max v(xf.v2p) from=2u to=3.6u
+meas tran low2 min v(xf.v2p) from=2u to=3.6u
+meas tran high3 max v(outp) from=2u to=3.6u
+meas tran low3 min v(outp) from=2u to=3.6u
+let swing_v = max(high1-vcmo, vcmo-low1)
+echo "swing_v = $&swing_v"
+let swing_v = max(high2-vcmo, vcmo-low2)
+echo "swing_v = $&swing_v"
+let swing_v = max(high3-vcmo, vcmo-low3)
+echo "swing_v = $&swing_v"
+.endc
+.end

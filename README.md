@@ -27,7 +27,36 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic: the transistor netlists of `cells/` with estimated junction, wire and MIM bottom-plate
+capacitance. No layout is drawn yet. Each figure comes from `signoff sim signoff/dacsmoothingfilter.toml BENCH
+--corner CORNER` on the netlists as committed here, nominal devices unless the row says otherwise; the bench is
+named in the table. CI repeats every row at every corner through `signoff run`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.6 dB | 61.5 dB | 61.7 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.044 dB | 0.028 dB | 0.047 dB | response |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.3 dB | 43.2 dB | 43.4 dB | response |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -64.6 dB | -59.8 dB (missed) | -74.4 dB | thd |
+| supply power | at most 6 mW at tt | 5.46 mW | 4.66 mW | 6.28 mW | response |
+| settling to 0.1%, worst integrator | at most 11 ns | 9.15 ns | 9.72 ns | 9.21 ns | settling |
+| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.95 us | 0.80 us | 0.68 us | startup |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 75.7 deg | 74.2 deg | 75.2 deg | stability |
+| phase margin, common mode | at least 45 deg | 100.4 deg | 94.5 deg | 100.7 deg | stability |
+| OTA DC gain | at least 66 dB | 75.0 dB | 72.7 dB | 76.3 dB | stability |
+| folding pole over unity-gain frequency | at least 3 | 5.06 | 4.46 | 5.32 | stability |
+| input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
+| input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
+| phase widths | at least 11.5 ns | 11.97 ns | 11.80 ns | 12.04 ns | clkgen |
+| non-overlap gaps | 0.2 ns to 0.7 ns | 0.25 to 0.53 ns | 0.31 to 0.68 ns | 0.22 to 0.45 ns | clkgen |
+| comparator decision, 0.2 mV to 50 mV | at most 5 ns | 0.62 ns | 1.06 ns | 0.49 ns | comparator |
+CALIBRATION_ROWS
+
+The power at fast_hot is printed for information, since the specification sets the power limit at tt only.
+THD at slow_cold misses its limit by 0.2 dB and is listed in `signoff/pending` with its cause. The calibration
+bench, which runs the whole IP with the logic for 8.6 us, took 29 CPU minutes at tt on one thread, and the whole
+sign-off is about 460 CPU minutes, well over the 200 CPU minutes that the plan allows. The noise estimate, the
+real-number model, the logic's own bench and flow, the layout and the planted faults are not built yet.
 
 ## Setting up and signing off
 

@@ -37,7 +37,7 @@ named in the table. CI repeats every row at every corner through `signoff run`.
 | image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.6 dB | 61.5 dB | 61.7 dB | image |
 | gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.044 dB | 0.028 dB | 0.047 dB | response |
 | attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.3 dB | 43.2 dB | 43.4 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -64.6 dB | -59.8 dB (missed) | -74.4 dB | thd |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -67.3 dB | -59.8 dB (missed) | -74.4 dB | thd |
 | supply power | at most 6 mW at tt | 5.46 mW | 4.66 mW | 6.28 mW | response |
 | settling to 0.1%, worst integrator | at most 11 ns | 9.15 ns | 9.72 ns | 9.21 ns | settling |
 | start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.95 us | 0.80 us | 0.68 us | startup |
@@ -50,11 +50,13 @@ named in the table. CI repeats every row at every corner through `signoff run`.
 | phase widths | at least 11.5 ns | 11.97 ns | 11.80 ns | 12.04 ns | clkgen |
 | non-overlap gaps | 0.2 ns to 0.7 ns | 0.25 to 0.53 ns | 0.31 to 0.68 ns | 0.22 to 0.45 ns | clkgen |
 | comparator decision, 0.2 mV to 50 mV | at most 5 ns | 0.62 ns | 1.06 ns | 0.49 ns | comparator |
-CALIBRATION_ROWS
+| output offset after calibration, mismatch seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.47 to 1.37 mV | in CI | in CI | calibration |
+| untrimmed output offset, same seeds, at the reset code 16 | reported | 1.11 to 5.15 mV | in CI | in CI | calibration |
+| calibration done after enable | at most 10 us | 7.73 us | in CI | in CI | calibration |
 
 The power at fast_hot is printed for information, since the specification sets the power limit at tt only.
 THD at slow_cold misses its limit by 0.2 dB and is listed in `signoff/pending` with its cause. The calibration
-bench, which runs the whole IP with the logic for 8.6 us, took 29 CPU minutes at tt on one thread, and the whole
+bench, which runs the whole IP with the logic for 8.6 us, took 29 CPU minutes at tt on one thread with nominal devices and about 36 with mismatch, and the whole
 sign-off is about 460 CPU minutes, well over the 200 CPU minutes that the plan allows. The noise estimate, the
 real-number model, the logic's own bench and flow, the layout and the planted faults are not built yet.
 

@@ -36,14 +36,15 @@ Every fix below is part of the design. A case whose part is not built yet names 
      - done rose 8 clocks after the final code while the output still rang (5.0 mV at done).
      - blocks offset_calibrated
      - done rises 40 clocks after the final code.
-     - Calibration bench, offset at done and 0.5 us later.
+     - Calibration bench, offset at done and 0.5 us later: 0.47 to 1.37 mV on seeds 1 to 3 at tt.
    * - R4
      - Decision waits assumed a 160 ns pole. The slow pair is at 184 ns and rings with 27.5% overshoot, so a
        16-LSB step still carries 0.3 LSB after 28 clocks.
      - degrades offset_calibrated
      - Waits by step size from the ringing envelope: 60 clocks at start, 28, 23, 18 and 13 for steps of 8 to 1 LSB,
        and 33 for the first swapped trial.
-     - Coefficient script, residue at each wait (tests/test_coefficients.py).
+     - Coefficient script, residue at each wait (tests/test_coefficients.py). The charge equations give first
+       counts below 0.25 LSB of 31, 23, 21, 10 and 8 clocks, so the planned waits hold with margin.
    * - R5
      - One OTA cell with three loads. INT1 and INT2 lightly loaded have 53 degrees of margin integrating and about
        19 degrees holding.
@@ -61,8 +62,8 @@ Every fix below is part of the design. A case whose part is not built yet names 
        slow_cold with a 40 ps duty skew.
      - degrades settling
      - Gaps of 0.2 to 0.7 ns and early leads of 0.2 to 0.4 ns, for an 11.4 ns window at 49.5% to 50.5% duty.
-     - Clock generator bench at both duty cycles and every corner. The fast and cold crossing is waiting for the
-       corner work.
+     - Clock generator bench at both duty cycles and every corner, with the filter's switch load. Runs outside CI
+       at fast_hot and -20 C on 3 seeds and at slow_cold and 85 C stayed inside the gap and lead limits.
    * - R8
      - 60 dB of DC gain at a feedback factor of 0.75 leaves 0.133% static error, and six time constants leave 0.25%.
      - degrades settling
@@ -73,7 +74,8 @@ Every fix below is part of the design. A case whose part is not built yet names 
      - blocks CI
      - A 200 CPU-minute cap, 3 seeds for the calibration rows, benches sized to their measurement, and the cost of
        one calibration run measured early.
-     - The CPU time of the calibration bench is recorded in the README, and the CI log records the wall time.
+     - The calibration bench takes 29 CPU minutes at tt with nominal devices and about 36 with mismatch. The
+       whole sign-off is estimated at 460 CPU minutes, so the cap is not met yet and stands in signoff/pending.
    * - S1
      - The 3 mV limit on transistors must hold on the mismatch seed with the largest untrimmed offset. Three
        arbitrary seeds can all sit in the middle of the trim range, so a trim DAC that compresses at its outer

@@ -25,7 +25,7 @@ xrequest2_p2 request2 hold1 request2_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1
 * so the gap and lead spread about 1.5 to 1 over corners where a gate chain spreads 2.3 to 1.
 xlead1_drive_n lead1_d request1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ well below the poly resistance
 xlead1_drive_p lead1_d request1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
-xlead1_r lead1_d lead1_rc vss rppd w=0.5u l=15u $ sets the lead, 0.21 ns to 0.34 ns
+xlead1_r lead1_d lead1_rc vss rppd w=0.5u l=15u $ sets the early-phase lead, 0.21 ns to 0.34 ns
 xlead1_c vdd lead1_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xlead1_sense_n late1 lead1_rc vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ high threshold
 xlead1_sense_p late1 lead1_rc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ high threshold
@@ -81,7 +81,7 @@ xout1_drive_f_p ph1b out1_fb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p 
 * phase 2 delay lines
 xlead2_drive_n lead2_d request2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ well below the poly resistance
 xlead2_drive_p lead2_d request2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
-xlead2_r lead2_d lead2_rc vss rppd w=0.5u l=15u $ sets the lead, 0.21 ns to 0.34 ns
+xlead2_r lead2_d lead2_rc vss rppd w=0.5u l=15u $ sets the early-phase lead, 0.21 ns to 0.34 ns
 xlead2_c vdd lead2_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xlead2_sense_n late2 lead2_rc vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ high threshold
 xlead2_sense_p late2 lead2_rc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ high threshold

@@ -50,13 +50,13 @@ named in the table. CI repeats every row at every corner through `signoff run`.
 | phase widths | at least 11.5 ns | 11.97 ns | 11.80 ns | 12.04 ns | clkgen |
 | non-overlap gaps | 0.2 ns to 0.7 ns | 0.25 to 0.53 ns | 0.31 to 0.68 ns | 0.22 to 0.45 ns | clkgen |
 | comparator decision, 0.2 mV to 50 mV | at most 5 ns | 0.62 ns | 1.06 ns | 0.49 ns | comparator |
-| output offset after calibration, mismatch seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.47 to 1.37 mV | CI only | CI only | calibration |
-| untrimmed output offset, same seeds, at the reset code 16 | reported | 1.11 to 5.15 mV | CI only | CI only | calibration |
-| calibration done after enable | at most 10 us | 7.73 us | CI only | CI only | calibration |
+| output offset after calibration, mismatch seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.47 to 1.37 mV | 0.25 to 0.63 mV | 0.30 to 1.08 mV | calibration |
+| untrimmed output offset, same seeds, at the reset code 16 | reported | 1.11 to 5.15 mV | 1.08 to 5.18 mV | 1.03 to 5.31 mV | calibration |
+| calibration done after enable | at most 10 us | 7.73 us | 7.73 us | 7.73 us | calibration |
 
 The power at fast_hot is printed for information, since the specification sets the power limit at tt only.
 THD at slow_cold misses its limit by 0.2 dB and is listed in `signoff/pending` with its cause. The calibration
-bench at slow_cold and fast_hot was run only by `signoff run` in CI. It runs the whole IP with the logic for
+figures at slow_cold and fast_hot come from `signoff run` of the clean clone at commit e0f03f1, schematic, seeds 1 to 3. The bench runs the whole IP with the logic for
 8.6 us and took 29 CPU minutes at tt on one thread with nominal devices and about 36 with mismatch. The whole
 sign-off is estimated from these bench runs at about 460 CPU minutes, well over the 200 CPU minutes that the
 plan allows. The noise estimate, the

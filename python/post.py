@@ -7,7 +7,10 @@ import sys
 
 import numpy as np
 
-from dacsmoothingfilter import distortion, settling, spectrum
+from dacsmoothingfilter import coefficients, distortion, noise, settling, spectrum
+
+# cap_cmim of 8 um square, as in cint
+UNIT_FARAD = 96e-15
 
 
 def load(name, columns):
@@ -38,14 +41,21 @@ def image():
 
 
 def response():
-    gains = {}
-    for label, frequency, periods in (("250k", 250e3, 1), ("1m", 1e6, 1), ("9m", 9e6, 9)):
+    # the differential input amplitude is 0.4 V; 250 kHz is fitted over half a period
+    windows = (("250k", 250e3, 3e-6), ("1m", 1e6, 2e-6), ("9m", 9e6, 2e-6))
+    gains, held = {}, {}
+    for label, frequency, stop in windows:
         time, (vout,) = load(f"response_{label}.txt", 1)
-        # the differential input amplitude is 0.4 V
-        gains[label] = 20 * math.log10(amplitude(time, vout, frequency, 1e-6, periods) / 0.4)
+        magnitude, _ = spectrum.fitted_tone(time, vout, frequency, 1e-6, stop)
+        gains[label] = 20 * math.log10(magnitude / 0.4)
+        # the held output as a sampling stage reads it, 10 ns into each clock
+        magnitude, _ = spectrum.held_tone(time, vout, frequency, 40e6, 10e-9, 1e-6, stop)
+        held[label] = 20 * math.log10(magnitude / 0.4)
         print(f"gain_{label}_db = {gains[label]:.5g}")
     print(f"flatness_db = {abs(gains['1m'] - gains['250k']):.4g}")
     print(f"attenuation_db = {gains['250k'] - gains['9m']:.4g}")
+    print(f"flatness_held_db = {abs(held['1m'] - held['250k']):.4g}")
+    print(f"attenuation_held_db = {held['250k'] - held['9m']:.4g}")
 
 
 def thd():
@@ -120,7 +130,37 @@ def startup():
         print(f"settle_us = {(last - enable_time) * 1e6:.4g}")
 
 
-BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle, "startup": startup}
+def noise_estimate():
+    """Stretch-row estimate of the output noise from 0 to 2 MHz, from the noise bench's totals."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "noise.txt")
+    if not os.path.isfile(path):
+        raise SystemExit(f"post: {path} is missing")
+    values = {}
+    with open(path) as lines:
+        for line in lines:
+            name, value = line.split()
+            values[name] = float(value)
+    wanted = {f"{name}_ph{phase}" for name in ("int1", "int2", "int3", "direct") for phase in (1, 2)}
+    if set(values) != wanted:
+        raise SystemExit(f"post: {path} holds {sorted(values)}, expected {sorted(wanted)}")
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise SystemExit("post: SIGNOFF_TEMP is not set, so kT/C is unknown")
+    ratios = coefficients.integrator_coefficients(coefficients.CUTOFF_HZ, coefficients.CLOCK_HZ)
+    units = coefficients.capacitor_units(ratios["k1"], ratios["k2"], ratios["k3"])
+    a, b = units["a"], units["b"]
+    # INT1 and INT3 integrate in ph2 and INT2 in ph1; the output is its own in both halves of a clock
+    held = {"int1": values["int1_ph2"], "int2": values["int2_ph1"], "int3": values["int3_ph2"]}
+    direct = (values["direct_ph1"] + values["direct_ph2"]) / 2
+    sources = noise.filter_sources(held, float(os.environ["SIGNOFF_TEMP"]), units['branch'][0] * UNIT_FARAD, a, b)
+    total = noise.output_noise(sources, coefficients.CLOCK_HZ, coefficients.CUTOFF_HZ, a, b, direct)
+    thermal = noise.output_noise(sources[3:], coefficients.CLOCK_HZ, coefficients.CUTOFF_HZ, a, b)
+    print(f"ktc_uvrms = {thermal * 1e6:.4g}")
+    print(f"direct_uvrms = {math.sqrt(direct) * 1e6:.4g}")
+    print(f"noise_uvrms = {total * 1e6:.4g}")
+
+
+BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle, "startup": startup, "noise": noise_estimate}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -149,6 +149,18 @@ def poles(a, b):
     return np.array(sorted(values, key=lambda pole: (round(abs(pole), 12), np.angle(pole))))
 
 
+def clock_system(z, a, b):
+    """The charge equations in z on (V1, V2, V3), one row for each integrator."""
+    half = np.sqrt(z)
+    return np.array(
+        [
+            [1.0 - 1.0 / z + a, a / half, 0.0],
+            [-b, half - 1.0 / half, b],
+            [0.0, -a * half, z - 1.0 + a * z],
+        ]
+    )
+
+
 def response(frequency_hz, clock_hz, a, b, hold=False):
     """Complex gain V3/Vin of the charge equations for a sine at frequency_hz.
 
@@ -169,15 +181,7 @@ def response(frequency_hz, clock_hz, a, b, hold=False):
     gains = np.empty(frequency.size, dtype=complex)
     for index, value in enumerate(frequency):
         z = np.exp(2j * np.pi * value / clock_hz)
-        half = np.sqrt(z)
-        system = np.array(
-            [
-                [1.0 - 1.0 / z + a, a / half, 0.0],
-                [-b, half - 1.0 / half, b],
-                [0.0, -a * half, z - 1.0 + a * z],
-            ]
-        )
-        gains[index] = np.linalg.solve(system, np.array([a / half, 0.0, 0.0]))[2]
+        gains[index] = np.linalg.solve(clock_system(z, a, b), np.array([a / np.sqrt(z), 0.0, 0.0]))[2]
     if hold:
         gains *= np.sinc(frequency / clock_hz) * np.exp(-1j * np.pi * frequency / clock_hz)
     return gains if np.ndim(frequency_hz) else complex(gains[0])

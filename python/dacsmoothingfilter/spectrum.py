@@ -95,3 +95,53 @@ def tone(t, v, frequency, t_start, periods):
     grid, samples = resample(t, v, t_start, t_stop, periods * max(64, per_period + 1))
     projection = 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
     return float(np.abs(projection)), float(np.angle(projection))
+
+
+def _least_squares_tone(grid, samples, frequency):
+    """Amplitude and phase of the tone at frequency, fitted together with a constant."""
+    phase = 2.0 * np.pi * frequency * grid
+    basis = np.column_stack((np.ones_like(grid), np.cos(phase), np.sin(phase)))
+    (_, real, imaginary), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(real, imaginary)), float(np.arctan2(-imaginary, real))
+
+
+def checked_span(t, v, frequency, t_start, t_stop):
+    t, v = checked_waveform(t, v)
+    frequency = checked_number(frequency, "frequency", positive=True)
+    t_start = checked_number(t_start, "t_start")
+    t_stop = checked_number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError(f"t_stop {t_stop:g} s must lie after t_start {t_start:g} s")
+    checked_window(t, t_start, t_stop)
+    # a fit over less than a quarter period cannot tell the tone from the constant
+    if (t_stop - t_start) * frequency < 0.25:
+        raise ValueError(f"a window of {t_stop - t_start:g} s is too short for {frequency:g} Hz")
+    return t, v, frequency, t_start, t_stop
+
+
+def fitted_tone(t, v, frequency, t_start, t_stop):
+    """Amplitude and phase of v at frequency over any window of at least a quarter period.
+
+    The constant is fitted with the tone, so the window need not hold whole periods.
+    """
+    t, v, frequency, t_start, t_stop = checked_span(t, v, frequency, t_start, t_stop)
+    count = max(256, 2 * np.count_nonzero((t >= t_start) & (t <= t_stop)))
+    grid, samples = resample(t, v, t_start, t_stop, count)
+    return _least_squares_tone(grid, samples, frequency)
+
+
+def held_tone(t, v, frequency, clock_hz, delay, t_start, t_stop):
+    """Amplitude and phase of the samples of v taken delay after every clock edge.
+
+    Clock edges fall at whole multiples of 1/clock_hz from time zero. This reads a
+    held output as the next stage samples it, without the steps within each clock.
+    """
+    t, v, frequency, t_start, t_stop = checked_span(t, v, frequency, t_start, t_stop)
+    clock_hz = checked_number(clock_hz, "clock_hz", positive=True)
+    delay = checked_number(delay, "delay")
+    first = np.ceil((t_start - delay) * clock_hz)
+    grid = (first + np.arange(int((t_stop - t_start) * clock_hz))) / clock_hz + delay
+    grid = grid[grid <= t_stop]
+    if grid.size < 8:
+        raise ValueError(f"{grid.size} clock samples in the window, at least 8 are needed")
+    return _least_squares_tone(grid, np.interp(grid, t, v), frequency)

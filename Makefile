@@ -17,7 +17,14 @@ signoff: cosim
 coefficients:
 	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
 
-.PHONY: setup check signoff cosim test coefficients
+# transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own
+calibration-seeds: cosim
+	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
+
+calibration-dac-full: cosim
+	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at dac=1 -j $(JOBS) --out build/records/calibration_dac_full
+
+.PHONY: setup check signoff cosim test coefficients calibration-seeds calibration-dac-full
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

@@ -1,24 +1,28 @@
-offset calibration of the whole IP with its logic, input at the DAC's mid code
+offset calibration of the whole IP with its logic, with the DAC held at a fixed code
 .include $ROOT/netlist/branch.spice
 .include $ROOT/netlist/filter.spice
 .include $ROOT/netlist/dacsmoothingfilter.spice
 .include $ROOT/benches/harness.spice
 
 * the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
-.param vcm={vdd/2} ten=50n
+* dac is the held DAC code as a share of full scale, 0 for mid code
+.param vcm={vdd/2} ten=50n dac=0
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
-vdacp dacp 0 {vcm}
-vdacn dacn 0 {vcm}
+vdacp dacp 0 {vcm+0.4*dac}
+vdacn dacn 0 {vcm-0.4*dac}
 rsourcep dacp inp 1k
 rsourcen dacn inn 1k
 xh clk ibias outp outn vdd 0 harness
 xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
 cwdone done 0 10f
 
+* looser than the configuration's 1e-4; the figures move by under a tenth of their margins at tt
+.options reltol=1e-3
+
 .control
 save v(outp) v(outn) v(done) v(vdd) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
-tran 1n 8.6u uic
+tran 1n 8.4u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let halfdone = v(done)-v(vdd)/2
@@ -46,7 +50,7 @@ echo "offset_mv = $&offset_mv"
 * final code
 let bits = (v(xip.trim4) gt v(vdd)/2)*16 + (v(xip.trim3) gt v(vdd)/2)*8 + (v(xip.trim2) gt v(vdd)/2)*4
 let bits = bits + (v(xip.trim1) gt v(vdd)/2)*2 + (v(xip.trim0) gt v(vdd)/2)
-meas tran final_code find bits at=8.5u
+meas tran final_code find bits at=$&t2
 echo "final_code = $&final_code"
 wrdata calibration.txt vout v(done)
 .endc

@@ -1,12 +1,12 @@
 * switched-capacitor branch of 0.5 pF: the driven plate takes a in phase s and b in phase t,
 * the top plate rests on vcmi in phase s and joins the virtual ground vg in phase t, so each
 * cycle moves C (v(a) - v(b)) into vg. The top-plate switches run on the early phases, which
-* open first (bottom-plate sampling).
-.subckt branch a b vg vcmi s sb se seb t tb te teb vdd vss
+* open first (bottom-plate sampling). Both sit near vcmi, so they are nmos only.
+.subckt branch a b vg vcmi s sb se t tb te vdd vss
 xsa a bot s sb vdd vss tg
 xsb b bot t tb vdd vss tg
-xsr top vcmi se seb vdd vss tg
-xsv top vg te teb vdd vss tg
+xsr top vcmi se vss nmos_switch
+xsv top vg te vss nmos_switch
 
 * five 8 um units, matched to the 16-unit integrating capacitors
 xc1 top bot cap_cmim w=8u l=8u

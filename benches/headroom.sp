@@ -12,7 +12,7 @@ ibias vdd ibias 20u
 vclk clksource 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clksource clk 50
 
-xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clkgen
+xclk clk en ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 clkgen
 xbias ibias en vbp vbpc vbnc vbn vdd 0 bias
 xref en vcmo vcmi vdd 0 vref
 

@@ -3,7 +3,7 @@
 .subckt filter inp inn outp outn clk en ibias trim4 trim3 trim2 trim1 trim0 isolate isolateb swap swapb strobe comp vdd vss
 
 * clocks, bias and references
-xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss clkgen
+xclk clk en ph1 ph1b ph1e ph2 ph2b ph2e vdd vss clkgen
 xbias ibias en vbp vbpc vbnc vbn vdd vss bias
 xref en vcmo vcmi vdd vss vref
 

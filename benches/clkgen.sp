@@ -15,9 +15,8 @@ rclk_hi clk_hi_source clk_hi 50
 xlo clk_lo en ph1_lo ph1b_lo ph1e_lo ph2_lo ph2b_lo ph2e_lo vdd_lo 0 clkgen
 xhi clk_hi en ph1_hi ph1b_hi ph1e_hi ph2_hi ph2b_hi ph2e_hi vdd_hi 0 clkgen
 
-* the filter's load: eight tg gates and wire on a phase, 0.45 pF, and 0.95 pF on its complement,
-* since the pmos of every tg is more than twice the nmos; eight nmos switch gates and wire on an
-* early phase, 0.3 pF
+* filter load: eight tg gates and wire, 0.45 pF on a phase and 0.95 pF on its complement, and
+* eight nmos switch gates and wire, 0.3 pF, on an early phase
 c1_lo ph1_lo 0 450f
 c2_lo ph1b_lo 0 950f
 c3_lo ph1e_lo 0 300f

@@ -1,10 +1,79 @@
 THD at slow_cold on the output stack's headroom
 ===============================================
 
-At slow_cold the THD of a full-scale 625 kHz tone is -59.8 dB against the limit of -60 dB, while tt gives
--64.6 dB and fast_hot -74.4 dB. At 1.08 V the INT1 output swings from 0.318 V to 0.765 V about vcmo at
-0.543 V. The regulated cascodes hold the fold nodes at 0.2 V above vss and the load drains at 0.2 V below
-vdd, so with about 0.1 V across each cascode the output has room from 0.30 V to 0.78 V, and both peaks
-reach the edge of it. The planned fix lowers both references in the bias cell to about 0.15 V (7.5 kOhm in
-place of 10 kOhm) and checks the sinks' and loads' saturation, the DC gain and the phase margins again at
-every corner. The row stays pending until then.
+At slow_cold the THD of a full-scale 625 kHz tone was -59.8 dB against the limit of -60 dB, third-order
+(H3 -60.0 dB, H5 -73.6 dB, H2 -105 dB), while tt gave -67.25 dB (``signoff sim
+signoff/dacsmoothingfilter.toml thd --corner tt``, schematic) and fast_hot -74.4 dB. At 1.08 V the INT1
+output swings from 0.318 V to 0.765 V about vcmo at 0.543 V. The regulated cascodes held the fold nodes at
+0.195 V and the load drains at 0.178 V below vdd, and with the cascodes' saturation voltages of 0.11 V
+(NMOS) and 0.135 V (PMOS) the output had room from 0.30 V to 0.77 V, so both peaks reached the edge of it.
+A DC sweep of one OTA at slow_cold with unity feedback of the output difference showed the open-loop gain
+falling from 73.3 dB at rest to 68.7 dB at 0.215 V a side and 64.3 dB at 0.245 V, limited mostly by the
+PMOS side.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - THD tt
+     - THD slow_cold
+     - THD fast_hot
+   * - 1
+     - fold-node and load-drain references from 0.2 V to 0.15 V (rppd of 7.5 kOhm in place of 10 kOhm
+       in the bias cell)
+     - -67.14 dB
+     - -60.06 dB
+     - -74.57 dB
+
+The figures come from ``signoff sim signoff/dacsmoothingfilter.toml thd --corner CORNER`` on the schematic
+with nominal devices. With attempt 1 the fold nodes sit at 0.152 V and the load drains at 0.139 V below
+vdd at slow_cold. The sinks keep 30 mV over their saturation voltage and the loads only a few mV, which
+costs no DC gain because the boosts hold both nodes. The same DC sweep now gives 70.5 dB at 0.213 V a side
+and 68.5 dB at 0.243 V. The other rows were run again at the corners below after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+   * - OTA DC gain, every OTA in both phases
+     - 74.5 dB
+     - 72.8 dB
+   * - folding pole over unity-gain frequency
+     - 5.01
+     - 4.42
+   * - differential phase margin
+     - 75.5 deg
+     - 74.0 deg
+   * - common-mode phase margin
+     - 100.3 deg
+     - 94.5 deg
+   * - input pair gate-source voltage
+     - 
+     - 0.531 V
+   * - tail headroom
+     - 
+     - 0.260 V
+   * - settling to 0.1%, worst integrator
+     - 
+     - 9.83 ns
+
+Cause that remains
+------------------
+
+The headroom was not the main source. The gain curve became much flatter but THD at slow_cold moved by
+only 0.26 dB. The held samples of the run show the third harmonic already in V1 (-55.7 dB at the end of
+ph2), and settling within each phase is complete to better than 0.01 mV. A testbench of the input
+sampling alone (the 1 kOhm source, the tg_in isolation gate, the C11 branch with its tg switches and
+ideal phases, at slow_cold) gives H3 -64.3 dB, H5 -68.4 dB and H7 -73.3 dB on the sampled charge. The
+branch transmission gate reaches 562 Ohm at 0.6 V and 45 Ohm at 0.15 V at slow_cold, so the tracking lag
+of the sampling capacitor depends on the signal. Doubling the tg_in gate leaves the figure at -64.4 dB,
+doubling the branch gate gives -66.7 dB, and a sampling capacitor starting from the input instead of from
+V1 gives the same -64.5 dB, so it is the tracking lag and not the step from V1. With attempt 1 the row is
+met by 0.06 dB. A wider margin needs lower on-resistance at mid-supply in the branch switches, which are
+outside the bias cell.

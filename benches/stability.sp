@@ -8,6 +8,10 @@ loop gain of each OTA in both phases, clocks held static
 * run selects: series voltage, current, common-mode current and held cmfb, for OTA 1 to 3
 .param dv1=0 dv2=0 dv3=0 di1=0 di2=0 di3=0 icm1=0 icm2=0 icm3=0 cg1=1e-18 cg2=1e-18 cg3=1e-18
 
+* boost loop select, ten times the OTA plus the loop (1 and 2 nmos, 3 and 4 pmos, outp side
+* first), and whether its mirror input is held
+.param boost=0 held=0
+
 * supplies, enable and the 20 uA bias
 vdd vdd 0 {vdd}
 ven ensource 0 {vdd}
@@ -115,6 +119,43 @@ icm2p 0 v2p dc 0 ac {icm2}
 icm2n 0 v2n dc 0 ac {icm2}
 icm3p 0 outp dc 0 ac {icm3}
 icm3n 0 outn dc 0 ac {icm3}
+
+* boost loops
+* a current into the node that each boost senses gives its impedance, with the loop working and
+* with the boost's mirror input held at AC ground by 1 F. the held run zeroes the mirror output's
+* transconductance, so the ratio of the two impedances, less one, is that boost's loop gain.
+* the OTA's inputs are held too, because the closed main loop absorbs the fold-node current below
+* its own unity gain and turns the boost's return ratio negative there
+chin1p x1p 0 {floor(boost/10) == 1 ? 1 : 1e-18}
+chin1n x1n 0 {floor(boost/10) == 1 ? 1 : 1e-18}
+chin2p x2p 0 {floor(boost/10) == 2 ? 1 : 1e-18}
+chin2n x2n 0 {floor(boost/10) == 2 ? 1 : 1e-18}
+chin3p x3p 0 {floor(boost/10) == 3 ? 1 : 1e-18}
+chin3n x3n 0 {floor(boost/10) == 3 ? 1 : 1e-18}
+ibst11 0 trimp1 dc 0 ac {boost == 11 ? 1 : 0}
+ibst12 0 trimn1 dc 0 ac {boost == 12 ? 1 : 0}
+ibst13 0 xota1.pp dc 0 ac {boost == 13 ? 1 : 0}
+ibst14 0 xota1.pn dc 0 ac {boost == 14 ? 1 : 0}
+ibst21 0 trimp2 dc 0 ac {boost == 21 ? 1 : 0}
+ibst22 0 trimn2 dc 0 ac {boost == 22 ? 1 : 0}
+ibst23 0 xota2.pp dc 0 ac {boost == 23 ? 1 : 0}
+ibst24 0 xota2.pn dc 0 ac {boost == 24 ? 1 : 0}
+ibst31 0 trimp3 dc 0 ac {boost == 31 ? 1 : 0}
+ibst32 0 trimn3 dc 0 ac {boost == 32 ? 1 : 0}
+ibst33 0 xota3.pp dc 0 ac {boost == 33 ? 1 : 0}
+ibst34 0 xota3.pn dc 0 ac {boost == 34 ? 1 : 0}
+chld11 xota1.dnp 0 {boost == 11 && held == 1 ? 1 : 1e-18}
+chld12 xota1.dnn 0 {boost == 12 && held == 1 ? 1 : 1e-18}
+chld13 xota1.dp 0 {boost == 13 && held == 1 ? 1 : 1e-18}
+chld14 xota1.dn 0 {boost == 14 && held == 1 ? 1 : 1e-18}
+chld21 xota2.dnp 0 {boost == 21 && held == 1 ? 1 : 1e-18}
+chld22 xota2.dnn 0 {boost == 22 && held == 1 ? 1 : 1e-18}
+chld23 xota2.dp 0 {boost == 23 && held == 1 ? 1 : 1e-18}
+chld24 xota2.dn 0 {boost == 24 && held == 1 ? 1 : 1e-18}
+chld31 xota3.dnp 0 {boost == 31 && held == 1 ? 1 : 1e-18}
+chld32 xota3.dnn 0 {boost == 32 && held == 1 ? 1 : 1e-18}
+chld33 xota3.dp 0 {boost == 33 && held == 1 ? 1 : 1e-18}
+chld34 xota3.dn 0 {boost == 34 && held == 1 ? 1 : 1e-18}
 
 * operating point
 * with the clocks stopped the switched-capacitor nodes have no DC path, so inductors of 1 TH and
@@ -243,6 +284,49 @@ foreach ph 1 2
     echo "pm_cm_deg = $&pmc"
     alterparam icm{$k} = 0
     alterparam cg{$k} = 1e-18
+
+    * boost loops
+    foreach b 1 2 3 4
+      if $b = 1
+        set node = trimp{$k}
+        set name = "nmos boost, outp"
+      end
+      if $b = 2
+        set node = trimn{$k}
+        set name = "nmos boost, outn"
+      end
+      if $b = 3
+        set node = xota{$k}.pp
+        set name = "pmos boost, outp"
+      end
+      if $b = 4
+        set node = xota{$k}.pn
+        set name = "pmos boost, outn"
+      end
+      destroy all
+      alterparam boost = {$k}{$b}
+      alterparam held = 0
+      reset
+      ac dec 20 1meg 50g
+      let zcl = v({$node})
+      set pz = $curplot
+      alterparam held = 1
+      reset
+      ac dec 20 1meg 50g
+      let zol = v({$node})
+      let zcl = {$pz}.zcl
+      let tb = zol/zcl - 1
+      let tbdb = db(tb)
+      let tbdeg = 180/pi*cph(tb)
+      meas ac gbdc find tbdb at=1e6
+      meas ac fub when tbdb=0 fall=1
+      meas ac tbphase find tbdeg at=fub
+      let pmb = 180 + tbphase
+      echo "ota $k phase $ph, $name: loop gain $&gbdc dB at 1 MHz, unity at $&fub Hz"
+      echo "pm_boost_deg = $&pmb"
+    end
+    alterparam boost = 0
+    alterparam held = 0
   end
 end
 .endc

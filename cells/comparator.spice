@@ -1,14 +1,14 @@
 .subckt comparator inp inn clk out vdd vss
 * input pair and tail
-xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ pulls the pair sources near vss at once
-xinp xp inp tail vss sg13_lv_nmos w=24u l=0.6u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 14.4 um2 for 1.5 mV pair sigma, and the long l lowers vth at 0.54 v
-xinn xn inn tail vss sg13_lv_nmos w=24u l=0.6u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ matched to xinp
+xtail tail clk vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so the pair integrates longer at low overdrive and its gain hides the latch offset
+xinp xp inp tail vss sg13_lv_nmos w=72u l=0.6u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u $ 43 um2, 0.8 mV of pair sigma, and the long l lowers vth at 0.54 v
+xinn xn inn tail vss sg13_lv_nmos w=72u l=0.6u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u $ matched to xinp
 
 * regenerative latch
-xlatch_np on op xp vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 1 um2, its offset is divided by the pair gain
-xlatch_nn op on xn vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ matched to xlatch_np
-xlatch_pp on op vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ regeneration at ss -20c, 0.6 um2 for matching
-xlatch_pn op on vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to xlatch_pp
+xlatch_np on op xp vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ 6 um2, its offset is divided by the pair gain
+xlatch_nn op on xn vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ matched to xlatch_np
+xlatch_pp on op vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 1.8 um2 for matching
+xlatch_pn op on vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ matched to xlatch_pp
 
 * reset of every internal node, so no decision is remembered
 xreset_on on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge in the clock low time

@@ -34,12 +34,6 @@ xcm14 am bm cap_cmim w=8u l=8u
 xcm15 am bm cap_cmim w=8u l=8u
 xcm16 am bm cap_cmim w=8u l=8u
 
-* bottom plate to substrate, about 1 fF a unit, and plate wiring
-cbp bp vss 16f
-cbm bm vss 16f
-cwap ap vss 3f
-cwam am vss 3f
-
 * the drawn array gets a ring of 28 dummy units with both plates on vss; they carry no charge,
 * and LVS drops shorted dummies, so they are left out of the schematic
 .ends cint

@@ -51,10 +51,7 @@ xmln hn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * each cs unit rests on vcmo and vbn in one phase and joins its output and cmfb in the other
 xccp cmfb outp cap_cmim w=8u l=8u $ 97 ff
 xccn cmfb outn cap_cmim w=8u l=8u
-cbccp outp vss 2f
-cbccn outn vss 2f
 xcsap csapt csapb cap_cmim w=6u l=6u $ 55 ff
-cbsap csapb vss 1f
 xsrapt csapt ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size for little charge
 xstapt csapt ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrapn csapb ph1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -62,7 +59,6 @@ xsrapp csapb ph1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xstapn csapb ph2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstapp csapb ph2b outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsan csant csanb cap_cmim w=6u l=6u $ 55 ff
-cbsan csanb vss 1f
 xsrant csant ph1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size for little charge
 xstant csant ph2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrann csanb ph1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,7 +66,6 @@ xsranp csanb ph1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xstann csanb ph2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstanp csanb ph2b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsbp csbpt csbpb cap_cmim w=6u l=6u $ 55 ff
-cbsbp csbpb vss 1f
 xsrbpt csbpt ph2 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size for little charge
 xstbpt csbpt ph1 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrbpn csbpb ph2 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,25 +73,10 @@ xsrbpp csbpb ph2b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xstbpn csbpb ph1 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstbpp csbpb ph1b outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcsbn csbnt csbnb cap_cmim w=6u l=6u $ 55 ff
-cbsbn csbnb vss 1f
 xsrbnt csbnt ph2 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size for little charge
 xstbnt csbnt ph1 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrbnn csbnb ph2 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrbnp csbnb ph2b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xstbnn csbnb ph1 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstbnp csbnb ph1b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wiring
-cwtail tail vss 5f
-cwtrimp trimp vss 5f
-cwtrimn trimn vss 5f
-cwpp pp vss 4f
-cwpn pn vss 4f
-cwgp gp vss 3f
-cwgn gn vss 3f
-cwhp hp vss 3f
-cwhn hn vss 3f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwcmfb cmfb vss 5f
 .ends ota

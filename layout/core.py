@@ -11,11 +11,12 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "nsd": (7, 0), "nwell": (31, 0), "cont": (6, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "psd": (14, 0), "nsd": (7, 0), "nwell": (31, 0), "cont": (6, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
+GRID = 0.005
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 # cut layer between each metal and the next: size, space, enclosure by the metal below and above
 CUTS = {
@@ -36,6 +37,7 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2, datatype=None):
         number, kind = LAYERS[layer]
         index = self.layout.layer(number, kind if datatype is None else datatype)
+        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
         self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def cuts(self, layer, size, space, x1, y1, x2, y2):
@@ -43,8 +45,8 @@ class Canvas:
         pitch = size + space
         columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        left = (x1 + x2 - (columns - 1) * pitch - size) / 2
-        bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+        left = round((x1 + x2 - (columns - 1) * pitch - size) / 2 / GRID) * GRID
+        bottom = round((y1 + y2 - (rows - 1) * pitch - size) / 2 / GRID) * GRID
         for column in range(columns):
             for row in range(rows):
                 x = round(left + column * pitch, 3)
@@ -199,10 +201,275 @@ def draw_cint(layout):
     return canvas.cell
 
 
+
+# ota: devices in rows on both sides of a channel of metal3 trunks, one trunk a net. Devices left
+# of the channel reach their trunks on metal2, devices right of it on metal4, so the two sides never
+# meet in one layer.
+NMOS_ROWS = [
+    # name, drain, gate, source, total width, length, fingers
+    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
+    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
+    (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
+    (("msnp", "dnp", "vbnc", "trimp", 4, 0.3, 1), ("msnn", "dnn", "vbnc", "trimn", 4, 0.3, 1)),
+    (("mlcp", "gp", "vbnc", "lnp", 4, 0.5, 1), ("mlcn", "gn", "vbnc", "lnn", 4, 0.5, 1)),
+    (("mlnp", "lnp", "vbn", "vss", 6.5, 1.0, 1), ("mlnn", "lnn", "vbn", "vss", 6.5, 1.0, 1)),
+    (("mdp", "dp", "dp", "vss", 4, 0.5, 1), ("mdn", "dn", "dn", "vss", 4, 0.5, 1)),
+    (("mop", "hp", "dp", "vss", 4, 0.5, 1), ("mon", "hn", "dn", "vss", 4, 0.5, 1)),
+    (("srapt", "csapt", "ph1", "vbn", 1, 0.13, 1), ("srant", "csant", "ph1", "vbn", 1, 0.13, 1)),
+    (("stapt", "csapt", "ph2", "cmfb", 1, 0.13, 1), ("stant", "csant", "ph2", "cmfb", 1, 0.13, 1)),
+    (("srapn", "csapb", "ph1", "vcmo", 1, 0.13, 1), ("srann", "csanb", "ph1", "vcmo", 1, 0.13, 1)),
+    (("stapn", "csapb", "ph2", "outp", 1, 0.13, 1), ("stann", "csanb", "ph2", "outn", 1, 0.13, 1)),
+    (("srbpt", "csbpt", "ph2", "vbn", 1, 0.13, 1), ("srbnt", "csbnt", "ph2", "vbn", 1, 0.13, 1)),
+    (("stbpt", "csbpt", "ph1", "cmfb", 1, 0.13, 1), ("stbnt", "csbnt", "ph1", "cmfb", 1, 0.13, 1)),
+    (("srbpn", "csbpb", "ph2", "vcmo", 1, 0.13, 1), ("srbnn", "csbnb", "ph2", "vcmo", 1, 0.13, 1)),
+    (("stbpn", "csbpb", "ph1", "outp", 1, 0.13, 1), ("stbnn", "csbnb", "ph1", "outn", 1, 0.13, 1)),
+]
+PMOS_ROWS = [
+    (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
+    (("mp3", "pp", "vbp", "vdd", 248, 0.5, 62), ("mp4", "pn", "vbp", "vdd", 248, 0.5, 62)),
+    (("mp5", "outp", "hp", "pp", 160, 0.3, 16), ("mp6", "outn", "hn", "pn", 160, 0.3, 16)),
+    (("mdnp", "dnp", "dnp", "vdd", 4, 0.3, 1), ("mdnn", "dnn", "dnn", "vdd", 4, 0.3, 1)),
+    (("monp", "gp", "dnp", "vdd", 4, 0.3, 1), ("monn", "gn", "dnn", "vdd", 4, 0.3, 1)),
+    (("mlp", "hp", "vbp", "vdd", 8, 0.5, 2), ("mln", "hn", "vbp", "vdd", 8, 0.5, 2)),
+    (("msp", "dp", "vbpc", "pp", 4, 0.3, 1), ("msn", "dn", "vbpc", "pn", 4, 0.3, 1)),
+    (("srapp", "csapb", "ph1b", "vcmo", 2, 0.13, 1), ("sranp", "csanb", "ph1b", "vcmo", 2, 0.13, 1)),
+    (("stapp", "csapb", "ph2b", "outp", 2, 0.13, 1), ("stanp", "csanb", "ph2b", "outn", 2, 0.13, 1)),
+    (("srbpp", "csbpb", "ph2b", "vcmo", 2, 0.13, 1), ("srbnp", "csbnb", "ph2b", "vcmo", 2, 0.13, 1)),
+    (("stbpp", "csbpb", "ph1b", "outp", 2, 0.13, 1), ("stbnp", "csbnb", "ph1b", "outn", 2, 0.13, 1)),
+]
+# top plate, bottom plate, side
+OTA_CAPS = [
+    ("cmfb", "outp", 8.0, "left"), ("csapt", "csapb", 6.0, "left"), ("csbpt", "csbpb", 6.0, "left"),
+    ("cmfb", "outn", 8.0, "right"), ("csant", "csanb", 6.0, "right"), ("csbnt", "csbnb", 6.0, "right"),
+]
+PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc", "vbn", "vcmo", "vcmi",
+         "ph1", "ph1b", "ph2", "ph2b", "trimp", "trimn", "vdd", "vss"]
+WIDE = {"vdd": 2.0, "vss": 2.0, "tail": 1.5, "trimp": 1.0, "trimn": 1.0, "outp": 1.0, "outn": 1.0,
+        "pp": 1.0, "pn": 1.0}
+TRUNKS = ["vss", "vbn", "cmfb", "trimp", "trimn", "outp", "outn", "gp", "gn", "dnp", "dnn", "vbnc",
+          "lnp", "lnn", "dp", "dn", "hp", "hn", "csapt", "csant", "csapb", "csanb", "csbpt", "csbnt",
+          "csbpb", "csbnb", "vcmo", "ph1", "ph2", "ph1b", "ph2b", "pp", "pn", "vbpc", "vbp", "tail",
+          "inp", "inn", "vcmi", "vdd"]
+
+
+class Ota:
+    def __init__(self, layout):
+        self.canvas = Canvas(layout, "ota")
+        self.trunk = {}
+        x = 0.0
+        for net in TRUNKS:
+            width = WIDE.get(net, 0.6)
+            self.trunk[net] = (x, x + width)
+            x += width + 0.5
+        self.channel = (-0.5, x)
+        self.reach = {net: [] for net in TRUNKS}
+
+    def line(self, net, y1, y2, x_device, side):
+        """A net's line at y1..y2 from x_device to its trunk, on metal2 from the left, metal4 from the right."""
+        t1, t2 = self.trunk[net]
+        canvas = self.canvas
+        if side == "left":
+            canvas.box("metal2", x_device, y1, t2, y2)
+            canvas.via("metal2", t1, y1, t2, y2)
+        else:
+            stack = self.channel[1] + 0.7
+            canvas.box("metal2", stack, y1, x_device, y2)
+            canvas.via("metal2", stack, y1, stack + 0.6, y2)
+            canvas.via("metal3", stack, y1, stack + 0.6, y2)
+            canvas.box("metal4", t1, y1, stack + 0.6, y2)
+            canvas.via("metal3", t1, y1, t2, y2)
+        self.reach[net] += [y1, y2]
+
+    def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None):
+        """One device with its fingers tied up: strips and gates name the net of each diffusion strip
+        and gate finger, gates at the top unless the net is given as (net, 'bottom')."""
+        name, drain, gate, source, width, length, fingers = spec
+        canvas = self.canvas
+        height = width / fingers
+        pitch = length + 0.38
+        span = fingers * pitch + 0.3
+        x0 = x - span if side == "left" else x
+        canvas.device(kind, x0, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+        strips = strips or [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        gates = gates or [gate] * fingers
+        edge = x0 + span if side == "left" else x0
+
+        # diffusion strips onto one line a net
+        nets = list(dict.fromkeys(net for net in strips if net is not None))
+        count = len(nets)
+        thickness = min(1.0, (height - 0.1 - (count - 1) * 0.25) / count)
+        rows = {}
+        for index, net in enumerate(nets):
+            y1 = y + 0.05 + index * (thickness + 0.25)
+            rows[net] = (y1, y1 + thickness)
+        for index, net in enumerate(strips):
+            if net is None:
+                continue
+            y1, y2 = rows[net]
+            left = x0 + index * pitch + 0.005
+            canvas.box("metal1", left, y1, left + 0.29, y2)
+            canvas.cuts("via1", 0.19, 0.22, left + 0.05, y1 + 0.05, left + 0.24, y2 - 0.05)
+        for net, (y1, y2) in rows.items():
+            start = x0 if side == "left" else x0 + span
+            self.line(net, y1, y2, start, side)
+
+        # gate fingers in runs of the same net, each run on a poly bar above or below the channel
+        runs = []
+        for index, net in enumerate(gates):
+            if runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        lines = {}
+        for net, first, last in runs:
+            if net is None:
+                continue
+            where = "top"
+            if isinstance(net, tuple):
+                net, where = net
+            # the bar reaches 0.15 um either side of every contact, for short gates too
+            left = x0 + first * pitch + 0.34 + min(0.0, length / 2 - 0.15)
+            right = x0 + last * pitch + 0.34 + length - min(0.0, length / 2 - 0.15)
+            if where == "top":
+                base = y + height
+                canvas.box("gatpoly", left, base + 0.1, right, base + 0.52)
+                canvas.box("metal1", left - 0.05, base + 0.24, right + 0.05, base + 0.5)
+                contact = (base + 0.29, base + 0.45)
+                metal = (base + 0.22, base + 0.52)
+            else:
+                base = y
+                canvas.box("gatpoly", left, base - 0.52, right, base - 0.1)
+                canvas.box("metal1", left - 0.05, base - 0.5, right + 0.05, base - 0.24)
+                contact = (base - 0.45, base - 0.29)
+                metal = (base - 0.52, base - 0.22)
+            for finger in range(first, last + 1):
+                centre = x0 + finger * pitch + 0.34 + length / 2
+                canvas.box("cont", centre - 0.08, contact[0], centre + 0.08, contact[1])
+            canvas.cuts("via1", 0.19, 0.22, left, metal[0] + 0.055, right, metal[1] - 0.055)
+            key = (net, where)
+            extent = lines.get(key, (left - 0.05, right + 0.05))
+            lines[key] = (min(extent[0], left - 0.05), max(extent[1], right + 0.05))
+        for (net, where), (left, right) in lines.items():
+            base = y + height if where == "top" else y
+            y1, y2 = (base + 0.22, base + 0.52) if where == "top" else (base - 0.52, base - 0.22)
+            canvas.box("metal2", left, y1, right, y2)
+            self.line(net, y1, y2, left if side == "left" else right, side)
+
+        # tap strip under the device
+        if tap:
+            net, well = tap
+            t1, t2 = y - 1.4, y - 0.8
+            canvas.box("activ", x0, t1, x0 + span, t2)
+            canvas.box("nsd" if well else "psd", x0 - 0.1, t1 - 0.1, x0 + span + 0.1, t2 + 0.1)
+            canvas.box("metal1", x0, t1, x0 + span, t2)
+            canvas.cuts("cont", 0.16, 0.24, x0 + 0.12, t1 + 0.22, x0 + span - 0.12, t2 - 0.22)
+            canvas.cuts("via1", 0.19, 0.29, x0 + 0.1, t1 + 0.2, x0 + span - 0.1, t2 - 0.2)
+            self.line(net, t1, t2, x0 if side == "left" else x0 + span, side)
+        return x0, x0 + span, y + height
+
+    def rows(self, rows, kind, tap, y):
+        """Device rows upwards from y; returns the top of the last row and the widest reach."""
+        left_edge = self.channel[0] - 2.0
+        right_edge = self.channel[1] + 2.0
+        low, high = left_edge, right_edge
+        for pair in rows:
+            height = max(spec[4] / spec[6] for spec in pair)
+            for spec, side in zip(pair, ("left", "right")):
+                x = left_edge if side == "left" else right_edge
+                x0, x1, _ = self.mos(kind, spec, x, y + 1.4, side, tap=tap)
+                low, high = min(low, x0), max(high, x1)
+            y += height + 2.3
+        return y, low, high
+
+    def ring(self, net, x1, y1, x2, y2, well):
+        self.canvas.tap_ring(x1, y1, x2, y2, 0.8, well=well)
+        t1, t2 = self.trunk[net]
+        for y in (y1, y2 - 0.8):
+            self.canvas.via("metal1", t1, y, t2, y + 0.8)
+            self.canvas.via("metal2", t1, y, t2, y + 0.8)
+            self.reach[net] += [y, y + 0.8]
+
+
+def draw_ota(layout):
+    ota = Ota(layout)
+    canvas = ota.canvas
+
+    # nmos rows inside a substrate ring
+    base = 0.0
+    top, low, high = ota.rows(NMOS_ROWS, "nmos", ("vss", False), base + 2.0)
+    ota.ring("vss", low - 2.0, base, high + 2.0, top + 1.5, False)
+
+    # pmos rows in one well with its ring
+    well_base = top + 4.0
+    top, low, high = ota.rows(PMOS_ROWS, "pmos", ("vdd", True), well_base + 2.0)
+    ota.ring("vdd", low - 2.0, well_base, high + 2.0, top + 1.5, True)
+    canvas.box("nwell", low - 2.8, well_base - 0.8, high + 2.8, top + 2.3)
+
+    # input pair in a well of its own, tied to tail: 21 units a side, abab, with a dummy at each end
+    pair_base = top + 5.5
+    units = 42
+    strips = ["tail"]
+    gates = ["tail"]
+    for unit in range(units):
+        drain = "trimn" if unit % 2 == 0 else "trimp"
+        gate = "inp" if unit % 2 == 0 else ("inn", "bottom")
+        strips += ["tail", drain]
+        gates += [gate, gate]
+    strips += ["tail", "tail"]
+    gates += ["tail"]
+    gates[0] = gates[-1] = None
+    spec = ("mp12", None, None, None, 5.0 * (2 * units + 2), 0.3, 2 * units + 2)
+    x0, x1, device_top = ota.mos("pmos", spec, ota.channel[0] - 2.0, pair_base + 3.0, "left",
+                                 strips=strips, gates=gates, tap=("tail", True))
+    # dummy gates tied to the tail strips beside them
+    pitch = 0.68
+    for finger, strip in ((0, 0), (2 * units + 1, 2 * units + 2)):
+        gate_left = x0 + finger * pitch + 0.34
+        strip_left = x0 + strip * pitch + 0.07
+        canvas.box("gatpoly", gate_left, device_top + 0.1, gate_left + 0.3, device_top + 0.52)
+        canvas.box("cont", gate_left + 0.07, device_top + 0.29, gate_left + 0.23, device_top + 0.45)
+        canvas.box("metal1", min(gate_left, strip_left) - 0.05, device_top + 0.24,
+                   max(gate_left + 0.3, strip_left + 0.16) + 0.05, device_top + 0.5)
+        canvas.box("metal1", strip_left, device_top - 0.2, strip_left + 0.16, device_top + 0.5)
+    ota.ring("tail", x0 - 2.0, pair_base, x1 + 2.0, device_top + 2.0, True)
+    canvas.box("nwell", x0 - 2.8, pair_base - 0.8, x1 + 2.8, device_top + 2.8)
+    top = device_top + 2.8
+
+    # cmfb capacitors below the nmos ring, each plate on its own metal4 line
+    y_cap = -14.0
+    offsets = {"left": ota.channel[0] - 4.0, "right": ota.channel[1] + 4.0}
+    for index, (upper, lower, size, side) in enumerate(OTA_CAPS):
+        x = offsets[side] - size if side == "left" else offsets[side]
+        offsets[side] += -(size + 4.0) if side == "left" else size + 4.0
+        canvas.device("cmim", x, y_cap, w=f"{size:g}u", l=f"{size:g}u")
+        lower_y = y_cap - 3.0 - (2 * index) * 0.9
+        upper_y = lower_y - 0.9
+        canvas.box("metal5", x + 0.2, lower_y, x + 0.8, y_cap - 0.6)
+        canvas.via("metal4", x + 0.2, lower_y, x + 0.8, lower_y + 0.5)
+        # the top plate comes out on a topmetal1 tab and down through its own metal5 island
+        canvas.box("topmetal1", x + size - 2.3, y_cap - 2.0, x + size - 0.5, y_cap + 1.0)
+        canvas.box("topvia1", x + size - 1.6, y_cap - 1.5, x + size - 1.18, y_cap - 1.08)
+        canvas.box("metal5", x + size - 1.7, upper_y, x + size - 1.08, y_cap - 0.9)
+        canvas.via("metal4", x + size - 1.7, upper_y, x + size - 1.08, upper_y + 0.5)
+        for net, y1, x_from in ((lower, lower_y, x + 0.2), (upper, upper_y, x + size - 1.7)):
+            t1, t2 = ota.trunk[net]
+            canvas.box("metal4", min(x_from, t1), y1, max(x_from + 0.6, t2), y1 + 0.5)
+            canvas.via("metal3", t1, y1, t2, y1 + 0.5)
+            ota.reach[net] += [y1, y1 + 0.5]
+
+    # trunks, with the ports labelled at their upper ends
+    for net, (x1, x2) in ota.trunk.items():
+        reach = ota.reach[net] or [top - 2.0, top]
+        y1, y2 = min(reach), max(reach)
+        canvas.box("metal3", x1, y1, x2, y2)
+        if net in PORTS:
+            canvas.pin("metal3", net, x1, max(y1, y2 - 1.0), x2, y2)
+    return canvas.cell
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(folder, exist_ok=True)
-    for draw in (draw_cint,):
+    for draw in (draw_cint, draw_ota):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -3,6 +3,8 @@ COSIM_DIR := build/cosim
 CONFIGS   := $(wildcard signoff/*.toml)
 LIMITS    := $(wildcard signoff/*.limits.toml)
 JOBS      ?= $(shell nproc)
+# the klayout.db module of the host's KLayout, with the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 setup: cosim
 	python3 -m pip install --quiet --disable-pip-version-check scipy pytest
@@ -10,14 +12,22 @@ setup: cosim
 check: test signoff
 
 # every configuration in signoff/, whole; the included limits files are not configurations
-signoff: cosim
+signoff: cosim layout
 	@echo 'signoff/pending:' && cat signoff/pending
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run -j $(JOBS) $$config || exit 1; done
 
 coefficients:
 	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
 
-.PHONY: setup check signoff cosim test coefficients
+# drawn integrator core, read by both configurations
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+# pictures of the drawn cells, committed under doc/layout/
+layout-images:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
+
+.PHONY: setup check signoff cosim test coefficients layout layout-images
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

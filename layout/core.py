@@ -466,6 +466,21 @@ def draw_ota(layout):
             canvas.pin("metal3", net, x1, max(y1, y2 - 1.0), x2, y2)
     return canvas.cell
 
+def render(folder, target):
+    """A picture of every cell drawn, for the documentation."""
+    import klayout.lay as lay
+
+    properties = os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp")
+    os.makedirs(target, exist_ok=True)
+    for name in ("cint", "ota"):
+        view = lay.LayoutView()
+        view.load_layout(os.path.join(folder, name + ".gds"), True)
+        view.load_layer_props(properties)
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(os.path.join(target, name + ".png"), 640, 640)
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(folder, exist_ok=True)
@@ -474,6 +489,8 @@ def main():
         layout.dbu = 0.001
         cell = draw(layout)
         layout.write(os.path.join(folder, cell.name + ".gds"))
+    if len(sys.argv) > 2:
+        render(folder, sys.argv[2])
 
 
 if __name__ == "__main__":

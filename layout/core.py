@@ -1,5 +1,3 @@
-"""Draws the integrator core cells ota and cint from the SG13G2 PCells into build/layout/."""
-
 import os
 import sys
 
@@ -87,11 +85,10 @@ class Canvas:
             self.box(implant, sx1 - 0.1, sy1 - 0.1, sx2 + 0.1, sy2 + 0.1)
             self.box("metal1", sx1, sy1, sx2, sy2)
             # the side pieces leave the corners to the top and bottom pieces, so no contacts overlap
-            inset = 0.12 if index < 2 else width + 0.12
             if index < 2:
-                self.cuts("cont", 0.16, 0.24, sx1 + inset, sy1 + 0.12, sx2 - inset, sy2 - 0.12)
+                self.cuts("cont", 0.16, 0.24, sx1 + 0.12, sy1 + 0.12, sx2 - 0.12, sy2 - 0.12)
             else:
-                self.cuts("cont", 0.16, 0.24, sx1 + 0.12, sy1 + inset, sx2 - 0.12, sy2 - inset)
+                self.cuts("cont", 0.16, 0.24, sx1 + 0.12, sy1 + width + 0.12, sx2 - 0.12, sy2 - width - 0.12)
         if well:
             self.box("nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
 
@@ -101,8 +98,8 @@ UNIT = 8.0
 PITCH = 9.6
 COLUMNS = 10
 ROWS = 6
-# the a capacitor takes columns ABBAABBA in rows 1 and 4 and the mirror in rows 2 and 3, so both
-# halves share their centroid in x and y
+# the a capacitor takes columns ABBAABBA in rows 1 and 4 and the complement in rows 2 and 3, so
+# both halves share their centroid in x and y
 PATTERN = "ABBAABBA"
 
 
@@ -207,14 +204,6 @@ def draw_cint(layout):
 # meet in one layer.
 NMOS_ROWS = [
     # name, drain, gate, source, total width, length, fingers
-    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
-    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
-    (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
-    (("msnp", "dnp", "vbnc", "trimp", 4, 0.3, 1), ("msnn", "dnn", "vbnc", "trimn", 4, 0.3, 1)),
-    (("mlcp", "gp", "vbnc", "lnp", 4, 0.5, 1), ("mlcn", "gn", "vbnc", "lnn", 4, 0.5, 1)),
-    (("mlnp", "lnp", "vbn", "vss", 6.5, 1.0, 1), ("mlnn", "lnn", "vbn", "vss", 6.5, 1.0, 1)),
-    (("mdp", "dp", "dp", "vss", 4, 0.5, 1), ("mdn", "dn", "dn", "vss", 4, 0.5, 1)),
-    (("mop", "hp", "dp", "vss", 4, 0.5, 1), ("mon", "hn", "dn", "vss", 4, 0.5, 1)),
     (("srapt", "csapt", "ph1", "vbn", 1, 0.13, 1), ("srant", "csant", "ph1", "vbn", 1, 0.13, 1)),
     (("stapt", "csapt", "ph2", "cmfb", 1, 0.13, 1), ("stant", "csant", "ph2", "cmfb", 1, 0.13, 1)),
     (("srapn", "csapb", "ph1", "vcmo", 1, 0.13, 1), ("srann", "csanb", "ph1", "vcmo", 1, 0.13, 1)),
@@ -223,6 +212,14 @@ NMOS_ROWS = [
     (("stbpt", "csbpt", "ph1", "cmfb", 1, 0.13, 1), ("stbnt", "csbnt", "ph1", "cmfb", 1, 0.13, 1)),
     (("srbpn", "csbpb", "ph2", "vcmo", 1, 0.13, 1), ("srbnn", "csbnb", "ph2", "vcmo", 1, 0.13, 1)),
     (("stbpn", "csbpb", "ph1", "outp", 1, 0.13, 1), ("stbnn", "csbnb", "ph1", "outn", 1, 0.13, 1)),
+    (("mdp", "dp", "dp", "vss", 4, 0.5, 1), ("mdn", "dn", "dn", "vss", 4, 0.5, 1)),
+    (("mop", "hp", "dp", "vss", 4, 0.5, 1), ("mon", "hn", "dn", "vss", 4, 0.5, 1)),
+    (("mlnp", "lnp", "vbn", "vss", 6.5, 1.0, 1), ("mlnn", "lnn", "vbn", "vss", 6.5, 1.0, 1)),
+    (("mlcp", "gp", "vbnc", "lnp", 4, 0.5, 1), ("mlcn", "gn", "vbnc", "lnn", 4, 0.5, 1)),
+    (("msnp", "dnp", "vbnc", "trimp", 4, 0.3, 1), ("msnn", "dnn", "vbnc", "trimn", 4, 0.3, 1)),
+    (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
+    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
+    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
 ]
 PMOS_ROWS = [
     (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
@@ -244,8 +241,7 @@ OTA_CAPS = [
 ]
 PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc", "vbn", "vcmo", "vcmi",
          "ph1", "ph1b", "ph2", "ph2b", "trimp", "trimn", "vdd", "vss"]
-WIDE = {"vdd": 2.0, "vss": 2.0, "tail": 1.5, "trimp": 1.0, "trimn": 1.0, "outp": 1.0, "outn": 1.0,
-        "pp": 1.0, "pn": 1.0}
+WIDE = {"vdd": 2.0, "vss": 2.0, "tail": 1.0}
 TRUNKS = ["vss", "vbn", "cmfb", "trimp", "trimn", "outp", "outn", "gp", "gn", "dnp", "dnn", "vbnc",
           "lnp", "lnn", "dp", "dn", "hp", "hn", "csapt", "csant", "csapb", "csanb", "csbpt", "csbnt",
           "csbpb", "csbnb", "vcmo", "ph1", "ph2", "ph1b", "ph2b", "pp", "pn", "vbpc", "vbp", "tail",
@@ -283,7 +279,7 @@ class Ota:
     def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None):
         """One device with its fingers tied up: strips and gates name the net of each diffusion strip
         and gate finger, gates at the top unless the net is given as (net, 'bottom')."""
-        name, drain, gate, source, width, length, fingers = spec
+        _, drain, gate, source, width, length, fingers = spec
         canvas = self.canvas
         height = width / fingers
         pitch = length + 0.38
@@ -292,7 +288,6 @@ class Ota:
         canvas.device(kind, x0, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
         strips = strips or [source if index % 2 == 0 else drain for index in range(fingers + 1)]
         gates = gates or [gate] * fingers
-        edge = x0 + span if side == "left" else x0
 
         # diffusion strips onto one line a net
         nets = list(dict.fromkeys(net for net in strips if net is not None))
@@ -399,14 +394,8 @@ def draw_ota(layout):
     top, low, high = ota.rows(NMOS_ROWS, "nmos", ("vss", False), base + 2.0)
     ota.ring("vss", low - 2.0, base, high + 2.0, top + 1.5, False)
 
-    # pmos rows in one well with its ring
-    well_base = top + 4.0
-    top, low, high = ota.rows(PMOS_ROWS, "pmos", ("vdd", True), well_base + 2.0)
-    ota.ring("vdd", low - 2.0, well_base, high + 2.0, top + 1.5, True)
-    canvas.box("nwell", low - 2.8, well_base - 0.8, high + 2.8, top + 2.3)
-
     # input pair in a well of its own, tied to tail: 21 units a side, abab, with a dummy at each end
-    pair_base = top + 5.5
+    pair_base = top + 4.0
     units = 42
     strips = ["tail"]
     gates = ["tail"]
@@ -434,6 +423,13 @@ def draw_ota(layout):
     ota.ring("tail", x0 - 2.0, pair_base, x1 + 2.0, device_top + 2.0, True)
     canvas.box("nwell", x0 - 2.8, pair_base - 0.8, x1 + 2.8, device_top + 2.8)
     top = device_top + 2.8
+
+    # pmos rows in one well with its ring
+    well_base = top + 3.0
+    top, low, high = ota.rows(PMOS_ROWS, "pmos", ("vdd", True), well_base + 2.0)
+    ota.ring("vdd", low - 2.0, well_base, high + 2.0, top + 1.5, True)
+    canvas.box("nwell", low - 2.8, well_base - 0.8, high + 2.8, top + 2.3)
+    top += 2.3
 
     # cmfb capacitors below the nmos ring, each plate on its own metal4 line
     y_cap = -14.0
@@ -487,6 +483,7 @@ def main():
     for draw in (draw_cint, draw_ota):
         layout = db.Layout()
         layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
         cell = draw(layout)
         layout.write(os.path.join(folder, cell.name + ".gds"))
     if len(sys.argv) > 2:

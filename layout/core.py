@@ -95,7 +95,7 @@ class Canvas:
 
 # cint: 32 units in 4 rows of 8, a ring of 28 dummies around them
 UNIT = 8.0
-PITCH = 9.6
+PITCH = 10.6
 COLUMNS = 10
 ROWS = 6
 # the a capacitor takes columns ABBAABBA in rows 1 and 4 and the complement in rows 2 and 3, so
@@ -212,23 +212,23 @@ NMOS_ROWS = [
     (("stbpt", "csbpt", "ph1", "cmfb", 1, 0.13, 1), ("stbnt", "csbnt", "ph1", "cmfb", 1, 0.13, 1)),
     (("srbpn", "csbpb", "ph2", "vcmo", 1, 0.13, 1), ("srbnn", "csbnb", "ph2", "vcmo", 1, 0.13, 1)),
     (("stbpn", "csbpb", "ph1", "outp", 1, 0.13, 1), ("stbnn", "csbnb", "ph1", "outn", 1, 0.13, 1)),
+    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
+    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
+    (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
     (("mdp", "dp", "dp", "vss", 4, 0.5, 1), ("mdn", "dn", "dn", "vss", 4, 0.5, 1)),
     (("mop", "hp", "dp", "vss", 4, 0.5, 1), ("mon", "hn", "dn", "vss", 4, 0.5, 1)),
     (("mlnp", "lnp", "vbn", "vss", 6.5, 1.0, 1), ("mlnn", "lnn", "vbn", "vss", 6.5, 1.0, 1)),
     (("mlcp", "gp", "vbnc", "lnp", 4, 0.5, 1), ("mlcn", "gn", "vbnc", "lnn", 4, 0.5, 1)),
     (("msnp", "dnp", "vbnc", "trimp", 4, 0.3, 1), ("msnn", "dnn", "vbnc", "trimn", 4, 0.3, 1)),
-    (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
-    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
-    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
 ]
 PMOS_ROWS = [
-    (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
-    (("mp3", "pp", "vbp", "vdd", 248, 0.5, 62), ("mp4", "pn", "vbp", "vdd", 248, 0.5, 62)),
-    (("mp5", "outp", "hp", "pp", 160, 0.3, 16), ("mp6", "outn", "hn", "pn", 160, 0.3, 16)),
     (("mdnp", "dnp", "dnp", "vdd", 4, 0.3, 1), ("mdnn", "dnn", "dnn", "vdd", 4, 0.3, 1)),
     (("monp", "gp", "dnp", "vdd", 4, 0.3, 1), ("monn", "gn", "dnn", "vdd", 4, 0.3, 1)),
-    (("mlp", "hp", "vbp", "vdd", 8, 0.5, 2), ("mln", "hn", "vbp", "vdd", 8, 0.5, 2)),
     (("msp", "dp", "vbpc", "pp", 4, 0.3, 1), ("msn", "dn", "vbpc", "pn", 4, 0.3, 1)),
+    (("mlp", "hp", "vbp", "vdd", 8, 0.5, 2), ("mln", "hn", "vbp", "vdd", 8, 0.5, 2)),
+    (("mp5", "outp", "hp", "pp", 160, 0.3, 16), ("mp6", "outn", "hn", "pn", 160, 0.3, 16)),
+    (("mp3", "pp", "vbp", "vdd", 248, 0.5, 62), ("mp4", "pn", "vbp", "vdd", 248, 0.5, 62)),
+    (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
     (("srapp", "csapb", "ph1b", "vcmo", 2, 0.13, 1), ("sranp", "csanb", "ph1b", "vcmo", 2, 0.13, 1)),
     (("stapp", "csapb", "ph2b", "outp", 2, 0.13, 1), ("stanp", "csanb", "ph2b", "outn", 2, 0.13, 1)),
     (("srbpp", "csbpb", "ph2b", "vcmo", 2, 0.13, 1), ("srbnp", "csbnb", "ph2b", "vcmo", 2, 0.13, 1)),
@@ -242,10 +242,11 @@ OTA_CAPS = [
 PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc", "vbn", "vcmo", "vcmi",
          "ph1", "ph1b", "ph2", "ph2b", "trimp", "trimn", "vdd", "vss"]
 WIDE = {"vdd": 2.0, "vss": 2.0, "tail": 1.0}
-TRUNKS = ["vss", "vbn", "cmfb", "trimp", "trimn", "outp", "outn", "gp", "gn", "dnp", "dnn", "vbnc",
-          "lnp", "lnn", "dp", "dn", "hp", "hn", "csapt", "csant", "csapb", "csanb", "csbpt", "csbnt",
-          "csbpb", "csbnb", "vcmo", "ph1", "ph2", "ph1b", "ph2b", "pp", "pn", "vbpc", "vbp", "tail",
-          "inp", "inn", "vcmi", "vdd"]
+# the two halves of each differential pair of nets have a quiet trunk between them
+TRUNKS = ["vss", "cmfb", "trimp", "vbn", "trimn", "vcmo", "outp", "vbnc", "outn", "gp", "vcmi", "gn",
+          "dnp", "dnn", "lnp", "lnn", "dp", "dn", "hp", "hn", "csapt", "csant", "csapb", "csanb", "csbpt",
+          "csbnt", "csbpb", "csbnb", "ph1", "ph2", "ph1b", "ph2b", "pp", "vbpc", "pn", "vbp", "tail",
+          "inp", "vdd", "inn"]
 
 
 class Ota:
@@ -276,7 +277,7 @@ class Ota:
             canvas.via("metal3", t1, y1, t2, y2)
         self.reach[net] += [y1, y2]
 
-    def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None):
+    def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None, order=None):
         """One device with its fingers tied up: strips and gates name the net of each diffusion strip
         and gate finger, gates at the top unless the net is given as (net, 'bottom')."""
         _, drain, gate, source, width, length, fingers = spec
@@ -290,13 +291,18 @@ class Ota:
         gates = gates or [gate] * fingers
 
         # diffusion strips onto one line a net
-        nets = list(dict.fromkeys(net for net in strips if net is not None))
+        # signal lines stay narrow and spread over the strip height to keep their capacitance down
+        nets = order or list(dict.fromkeys(net for net in strips if net is not None))
         count = len(nets)
-        thickness = min(1.0, (height - 0.1 - (count - 1) * 0.25) / count)
+        widths = [1.0 if net in WIDE else 0.5 for net in nets]
+        squeeze = min(1.0, (height - 0.1 - (count - 1) * 0.25) / sum(widths))
+        widths = [width * squeeze for width in widths]
+        gap = (height - 0.1 - sum(widths)) / max(1, count - 1)
         rows = {}
-        for index, net in enumerate(nets):
-            y1 = y + 0.05 + index * (thickness + 0.25)
+        y1 = y + 0.05
+        for net, thickness in zip(nets, widths):
             rows[net] = (y1, y1 + thickness)
+            y1 += thickness + gap
         for index, net in enumerate(strips):
             if net is None:
                 continue
@@ -394,7 +400,8 @@ def draw_ota(layout):
     top, low, high = ota.rows(NMOS_ROWS, "nmos", ("vss", False), base + 2.0)
     ota.ring("vss", low - 2.0, base, high + 2.0, top + 1.5, False)
 
-    # input pair in a well of its own, tied to tail: 21 units a side, abab, with a dummy at each end
+    # input pair in a well of its own, tied to tail by its ring: 21 units a side, abab, with a dummy
+    # at each end
     pair_base = top + 4.0
     units = 42
     strips = ["tail"]
@@ -409,7 +416,7 @@ def draw_ota(layout):
     gates[0] = gates[-1] = None
     spec = ("mp12", None, None, None, 5.0 * (2 * units + 2), 0.3, 2 * units + 2)
     x0, x1, device_top = ota.mos("pmos", spec, ota.channel[0] - 2.0, pair_base + 3.0, "left",
-                                 strips=strips, gates=gates, tap=("tail", True))
+                                 strips=strips, gates=gates, order=["trimp", "tail", "trimn"])
     # dummy gates tied to the tail strips beside them
     pitch = 0.68
     for finger, strip in ((0, 0), (2 * units + 1, 2 * units + 2)):
@@ -420,8 +427,10 @@ def draw_ota(layout):
         canvas.box("metal1", min(gate_left, strip_left) - 0.05, device_top + 0.24,
                    max(gate_left + 0.3, strip_left + 0.16) + 0.05, device_top + 0.5)
         canvas.box("metal1", strip_left, device_top - 0.2, strip_left + 0.16, device_top + 0.5)
-    ota.ring("tail", x0 - 2.0, pair_base, x1 + 2.0, device_top + 2.0, True)
-    canvas.box("nwell", x0 - 2.8, pair_base - 0.8, x1 + 2.8, device_top + 2.8)
+    # the ring runs on across the channel to meet the tail trunk
+    reach = ota.trunk["tail"][1] + 2.0
+    ota.ring("tail", x0 - 2.0, pair_base, reach, device_top + 2.0, True)
+    canvas.box("nwell", x0 - 2.8, pair_base - 0.8, reach + 0.8, device_top + 2.8)
     top = device_top + 2.8
 
     # pmos rows in one well with its ring

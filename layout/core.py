@@ -242,11 +242,12 @@ OTA_CAPS = [
 PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc", "vbn", "vcmo", "vcmi",
          "ph1", "ph1b", "ph2", "ph2b", "trimp", "trimn", "vdd", "vss"]
 WIDE = {"vdd": 2.0, "vss": 2.0, "tail": 1.0}
-# the two halves of each differential pair of nets have a quiet trunk between them
-TRUNKS = ["vss", "cmfb", "trimp", "vbn", "trimn", "vcmo", "outp", "vbnc", "outn", "gp", "vcmi", "gn",
-          "dnp", "dnn", "lnp", "lnn", "dp", "dn", "hp", "hn", "csapt", "csant", "csapb", "csanb", "csbpt",
-          "csbnt", "csbpb", "csbnb", "ph1", "ph2", "ph1b", "ph2b", "pp", "vbpc", "pn", "vbp", "tail",
-          "inp", "vdd", "inn"]
+# nets of the outp half, the shared and quiet nets, then the outn half in mirror order, so the two
+# halves see the same neighbours and never one another
+TRUNKS = ["csbpb", "csbpt", "csapb", "csapt", "dp", "dnp", "hp", "lnp", "gp", "pp", "outp", "trimp", "inp",
+          "vbn", "vbnc", "vcmo", "vss", "ph1", "ph2", "vcmi", "ph1b", "ph2b", "vdd", "cmfb", "tail", "vbpc",
+          "vbp", "inn", "trimn", "outn", "pn", "gn", "lnn", "hn", "dnn", "dn", "csant", "csanb", "csbnt",
+          "csbnb"]
 
 
 class Ota:

@@ -406,15 +406,14 @@ def draw_ota(layout):
     pair_base = top + 4.0
     units = 42
     strips = ["tail"]
-    gates = ["tail"]
+    gates = [None]
     for unit in range(units):
         drain = "trimn" if unit % 2 == 0 else "trimp"
         gate = "inp" if unit % 2 == 0 else ("inn", "bottom")
         strips += ["tail", drain]
         gates += [gate, gate]
     strips += ["tail", "tail"]
-    gates += ["tail"]
-    gates[0] = gates[-1] = None
+    gates += [None]
     spec = ("mp12", None, None, None, 5.0 * (2 * units + 2), 0.3, 2 * units + 2)
     x0, x1, device_top = ota.mos("pmos", spec, ota.channel[0] - 2.0, pair_base + 3.0, "left",
                                  strips=strips, gates=gates, order=["trimp", "tail", "trimn"])
@@ -471,6 +470,7 @@ def draw_ota(layout):
         if net in PORTS:
             canvas.pin("metal3", net, x1, max(y1, y2 - 1.0), x2, y2)
     return canvas.cell
+
 
 def render(folder, target):
     """A picture of every cell drawn, for the documentation."""

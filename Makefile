@@ -20,15 +20,18 @@ coefficients:
 	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
 
 # transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own
-calibration-seeds: cosim
+calibration-seeds: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
 
-calibration-dac-full: cosim
+calibration-dac-full: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at dac=1 -j $(JOBS) --out build/records/calibration_dac_full
 
-# drawn integrator core, read by both configurations
+# drawn integrator core, read by both configurations; the ota is simulated from Magic's
+# extraction with its fingers merged, since one device a finger costs ten times the run time
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
+	signoff extract layout/extract.toml ota
+	PYTHONPATH=python python3 -m dacsmoothingfilter.fingers build/extracted/ota.spice build/layout/ota_extracted.spice
 
 # pictures of the drawn cells, committed under doc/layout/
 layout-images:

@@ -1,0 +1,40 @@
+import pytest
+
+from dacsmoothingfilter.fingers import merge, number
+
+FINGER = "X{} {} g {} b sg13_lv_nmos ad=0.5p pd=3u as=0.25p ps=1.5u w=2u l=0.13u"
+
+
+def test_parallel_fingers_in_either_order_become_one():
+    lines = [FINGER.format(0, "d", "s"), FINGER.format(1, "s", "d"), "Cw0 d s 1e-15", FINGER.format(2, "d", "s")]
+    merged = merge(lines)
+    assert merged[1] == "Cw0 d s 1e-15"
+    fields = dict(field.split("=") for field in merged[0].split()[6:])
+    assert merged[0].split()[:6] == ["X0", "d", "g", "s", "b", "sg13_lv_nmos"]
+    assert number(fields["w"]) == pytest.approx(6e-6)
+    assert number(fields["ad"]) == pytest.approx(1.5e-12)
+    assert number(fields["ps"]) == pytest.approx(4.5e-6)
+    assert fields["ng"] == "3"
+    assert len(merged) == 2
+
+
+def test_other_length_gate_or_net_stays_apart():
+    lines = [
+        FINGER.format(0, "d", "s"),
+        FINGER.format(1, "d", "s").replace("l=0.13u", "l=0.2u"),
+        FINGER.format(2, "d", "s").replace(" g ", " h "),
+        FINGER.format(3, "d", "t"),
+    ]
+    assert len(merge(lines)) == 4
+
+
+def test_shorted_dummy_is_dropped():
+    lines = ["X0 t t t t sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=0.3u", FINGER.format(1, "d", "s")]
+    merged = merge(lines)
+    assert len(merged) == 1 and merged[0].startswith("X1 ")
+
+
+@pytest.mark.parametrize("line", ["X0 d g s b sg13_lv_nmos w=1u l=0.13u", "X0 d g s b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1q l=0.1u"])
+def test_garbled_device_raises(line):
+    with pytest.raises(ValueError):
+        merge([line])

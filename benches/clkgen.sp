@@ -3,6 +3,8 @@ clkgen timing at 49.5 % and 50.5 % input duty
 * supplies, one per copy for its own current
 vdd_lo vdd_lo 0 {vdd}
 vdd_hi vdd_hi 0 {vdd}
+vdd_lo_filter vdd_lo_filter 0 {vdd}
+vdd_hi_filter vdd_hi_filter 0 {vdd}
 ven en_source 0 pwl(0 0 40n 0 40.1n {vdd})
 ren en_source en 50
 
@@ -12,27 +14,51 @@ vclk_hi clk_hi_source 0 pulse(0 {vdd} 0 100p 100p {0.505*25n-100p} 25n)
 rclk_lo clk_lo_source clk_lo 50
 rclk_hi clk_hi_source clk_hi 50
 
-xlo clk_lo en ph1_lo ph1b_lo ph1e_lo ph2_lo ph2b_lo ph2e_lo vdd_lo 0 clkgen
-xhi clk_hi en ph1_hi ph1b_hi ph1e_hi ph2_hi ph2b_hi ph2e_hi vdd_hi 0 clkgen
+xlo clk_lo en ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_lo 0 clkgen
+xhi clk_hi en ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi vdd_hi 0 clkgen
+xlo_filter clk_lo en ph1_lo_filter ph1b_lo_filter ph1e_lo_filter ph1eb_lo_filter ph2_lo_filter ph2b_lo_filter ph2e_lo_filter ph2eb_lo_filter vdd_lo_filter 0 clkgen
+xhi_filter clk_hi en ph1_hi_filter ph1b_hi_filter ph1e_hi_filter ph1eb_hi_filter ph2_hi_filter ph2b_hi_filter ph2e_hi_filter ph2eb_hi_filter vdd_hi_filter 0 clkgen
 
-* filter load: eight tg gates and wire, 0.45 pF on a phase and 0.95 pF on its complement, and
-* eight nmos switch gates and wire, 0.3 pF, on an early phase
-c1_lo ph1_lo 0 450f
-c2_lo ph1b_lo 0 950f
-c3_lo ph1e_lo 0 300f
-c5_lo ph2_lo 0 450f
-c6_lo ph2b_lo 0 950f
-c7_lo ph2e_lo 0 300f
-c1_hi ph1_hi 0 450f
-c2_hi ph1b_hi 0 950f
-c3_hi ph1e_hi 0 300f
-c5_hi ph2_hi 0 450f
-c6_hi ph2b_hi 0 950f
-c7_hi ph2e_hi 0 300f
+* 200 fF on every output
+c1_lo ph1_lo 0 200f
+c2_lo ph1b_lo 0 200f
+c3_lo ph1e_lo 0 200f
+c4_lo ph1eb_lo 0 200f
+c5_lo ph2_lo 0 200f
+c6_lo ph2b_lo 0 200f
+c7_lo ph2e_lo 0 200f
+c8_lo ph2eb_lo 0 200f
+c1_hi ph1_hi 0 200f
+c2_hi ph1b_hi 0 200f
+c3_hi ph1e_hi 0 200f
+c4_hi ph1eb_hi 0 200f
+c5_hi ph2_hi 0 200f
+c6_hi ph2b_hi 0 200f
+c7_hi ph2e_hi 0 200f
+c8_hi ph2eb_hi 0 200f
+
+* the filter's own load: eight tg gates and wire on each phase, 0.45 pF on a phase and 0.95 pF on
+* its complement, since the pmos of every tg is more than twice the nmos
+c1_lo_filter ph1_lo_filter 0 450f
+c2_lo_filter ph1b_lo_filter 0 950f
+c3_lo_filter ph1e_lo_filter 0 450f
+c4_lo_filter ph1eb_lo_filter 0 950f
+c5_lo_filter ph2_lo_filter 0 450f
+c6_lo_filter ph2b_lo_filter 0 950f
+c7_lo_filter ph2e_lo_filter 0 450f
+c8_lo_filter ph2eb_lo_filter 0 950f
+c1_hi_filter ph1_hi_filter 0 450f
+c2_hi_filter ph1b_hi_filter 0 950f
+c3_hi_filter ph1e_hi_filter 0 450f
+c4_hi_filter ph1eb_hi_filter 0 950f
+c5_hi_filter ph2_hi_filter 0 450f
+c6_hi_filter ph2b_hi_filter 0 950f
+c7_hi_filter ph2e_hi_filter 0 450f
+c8_hi_filter ph2eb_hi_filter 0 950f
 
 .control
-save vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph2_lo ph2b_lo ph2e_lo vdd_hi#branch ph1_hi ph1b_hi ph1e_hi ph2_hi ph2b_hi ph2e_hi vdd_lo
-* start from zero with en low, because the operating point of the copies does not converge and
+save vdd_lo vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_hi#branch ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi vdd_lo_filter#branch ph1_lo_filter ph1b_lo_filter ph1e_lo_filter ph1eb_lo_filter ph2_lo_filter ph2b_lo_filter ph2e_lo_filter ph2eb_lo_filter vdd_hi_filter#branch ph1_hi_filter ph1b_hi_filter ph1e_hi_filter ph1eb_hi_filter ph2_hi_filter ph2b_hi_filter ph2e_hi_filter ph2eb_hi_filter
+* start from zero with en low, because the operating point of four copies does not converge and
 * the transient fallback stops at slow_cold
 tran 20p 135n uic
 
@@ -43,17 +69,15 @@ let low = supply*0.1
 let high = supply*0.9
 let start = 99n
 
-foreach duty lo hi
+foreach duty lo hi lo_filter hi_filter
 
   * en low: every phase low, every complement high, leakage only
   let off_high_v = 0
   let off_low_v = supply
   foreach phase ph1 ph1e ph2 ph2e
     meas tran top max v({$phase}_$duty) from=5n to=38n
-    let off_high_v = max(off_high_v, top)
-  end
-  foreach phase ph1 ph2
     meas tran bottom min v({$phase}b_$duty) from=5n to=38n
+    let off_high_v = max(off_high_v, top)
     let off_low_v = min(off_low_v, bottom)
   end
   meas tran idle avg i(vdd_{$duty}) from=5n to=38n
@@ -64,63 +88,63 @@ foreach duty lo hi
   * a failed measure keeps its old value, so every edge starts at -1 and no copy reuses the last one
   foreach phase ph1 ph1e ph2 ph2e
     let r_{$phase} = -1
-    let f_{$phase} = -1
-    let rn_{$phase} = -1
-  end
-  foreach phase ph1 ph2
     let cf_{$phase} = -1
+    let f_{$phase} = -1
     let cr_{$phase} = -1
+    let rn_{$phase} = -1
     let cfn_{$phase} = -1
   end
 
-  * edges of the measured cycle
+  * edges of the measured cycle, each phase with its complement
   foreach phase ph1 ph1e ph2 ph2e
     meas tran r_{$phase} when v({$phase}_$duty)=$&half rise=1 td=$&start
+    meas tran cf_{$phase} when v({$phase}b_$duty)=$&half fall=1 td=$&start
     let rise_time = r_{$phase}
     meas tran f_{$phase} when v({$phase}_$duty)=$&half fall=1 td=$&rise_time
-  end
-  foreach phase ph1 ph2
-    let rise_time = r_{$phase}
-    meas tran cf_{$phase} when v({$phase}b_$duty)=$&half fall=1 td=$&start
     meas tran cr_{$phase} when v({$phase}b_$duty)=$&half rise=1 td=$&rise_time
   end
   foreach phase ph1 ph1e
     meas tran rn_{$phase} when v({$phase}_$duty)=$&half rise=2 td=$&start
+    meas tran cfn_{$phase} when v({$phase}b_$duty)=$&half fall=2 td=$&start
   end
-  meas tran cfn_ph1 when v(ph1b_$duty)=$&half fall=2 td=$&start
 
-  * a tg is taken as closed from the earlier and open from the later of its two gate edges
+  * a switch is taken as open from the later of its two gate edges
   let on1 = min(r_ph1, cf_ph1)
+  let on1e = min(r_ph1e, cf_ph1e)
   let on2 = min(r_ph2, cf_ph2)
+  let on2e = min(r_ph2e, cf_ph2e)
   let next1 = min(rn_ph1, cfn_ph1)
+  let next1e = min(rn_ph1e, cfn_ph1e)
   let off1 = max(f_ph1, cr_ph1)
+  let off1e = max(f_ph1e, cr_ph1e)
   let off2 = max(f_ph2, cr_ph2)
+  let off2e = max(f_ph2e, cr_ph2e)
 
   let ph1_ns = (f_ph1 - r_ph1)*1e9
   let ph2_ns = (f_ph2 - r_ph2)*1e9
   let gap_1_2 = (on2 - off1)*1e9
-  let gap_1_2e = (r_ph2e - off1)*1e9
-  let gap_1e_2 = (on2 - f_ph1e)*1e9
-  let gap_1e_2e = (r_ph2e - f_ph1e)*1e9
+  let gap_1_2e = (on2e - off1)*1e9
+  let gap_1e_2 = (on2 - off1e)*1e9
+  let gap_1e_2e = (on2e - off1e)*1e9
   let gap_2_1 = (next1 - off2)*1e9
-  let gap_2_1e = (rn_ph1e - off2)*1e9
-  let gap_2e_1 = (next1 - f_ph2e)*1e9
-  let gap_2e_1e = (rn_ph1e - f_ph2e)*1e9
+  let gap_2_1e = (next1e - off2)*1e9
+  let gap_2e_1 = (next1 - off2e)*1e9
+  let gap_2e_1e = (next1e - off2e)*1e9
   let lead1 = (f_ph1 - f_ph1e)*1e9
   let lead2 = (f_ph2 - f_ph2e)*1e9
   let rise_lead1 = (r_ph1 - r_ph1e)*1e9
   let rise_lead2 = (r_ph2 - r_ph2e)*1e9
   let skew_ns = 0
-  foreach phase ph1 ph2
+  foreach phase ph1 ph1e ph2 ph2e
     let skew_ns = max(skew_ns, abs(r_{$phase} - cf_{$phase})*1e9)
     let skew_ns = max(skew_ns, abs(f_{$phase} - cr_{$phase})*1e9)
   end
 
-  * 10 % to 90 % transitions of all six outputs
+  * 10 % to 90 % transitions of all eight outputs
   let edge_ns = 0
   let up = -1
   let down = -1
-  foreach node ph1 ph1b ph1e ph2 ph2b ph2e
+  foreach node ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
     meas tran up trig v({$node}_$duty) val=$&low rise=1 td=$&start targ v({$node}_$duty) val=$&high rise=1 td=$&start
     meas tran down trig v({$node}_$duty) val=$&high fall=1 td=$&start targ v({$node}_$duty) val=$&low fall=1 td=$&start
     let edge_ns = max(edge_ns, max(up, down)*1e9)

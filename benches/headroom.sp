@@ -12,15 +12,15 @@ ibias vdd ibias 20u
 vclk clksource 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk clksource clk 50
 
-xclk clk en ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 clkgen
+xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clkgen
 xbias ibias en vbp vbpc vbnc vbn vdd 0 bias
 xref en vcmo vcmi vdd 0 vref
 
 * damped integrator as INT3, with the trim DAC at code 16
 xota3 g3p g3n o3p o3n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 trimn3 vdd3 0 ota
 xc03 g3n g3p o3p o3n 0 cint
-xc13p vcmo o3p g3n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc13n vcmo o3n g3p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc13p vcmo o3p g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc13n vcmo o3n g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xtrim vdd 0 0 0 0 vbp trimp3 trimn3 vdd3 0 trimdac
 cl3p o3p 0 2p
 cl3n o3n 0 2p
@@ -28,8 +28,8 @@ cl3n o3n 0 2p
 * the same integrator with the trim ports open, as INT1 and INT2
 xota1 g1p g1n o1p o1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd1 0 ota
 xc01 g1n g1p o1p o1n 0 cint
-xc11p vcmo o1p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc11n vcmo o1n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc11p vcmo o1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc11n vcmo o1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xcl1 0 0 o1p o1n 0 cint
 
 * wiring

@@ -22,7 +22,9 @@ rph1b ph1bs ph1b 50
 rph2 ph2s ph2 50
 rph2b ph2bs ph2b 50
 rph1e ph1s ph1e 50
+rph1eb ph1bs ph1eb 50
 rph2e ph2s ph2e 50
+rph2eb ph2bs ph2eb 50
 
 * DAC at mid-scale behind 1 kohm, input switches closed
 vdac dac 0 dc {vdd/2} ac 1
@@ -37,20 +39,20 @@ xtien xinn vcmo 0 vdd vdd 0 tg
 xota1 g1p g1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd 0 ota
 xc01 g1n g1p v1p v1n 0 cint
 xcl1 0 0 v1p v1n 0 cint
-xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 input_branch
-xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 input_branch
-xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xota2 g2p g2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd 0 ota
 xc02a g2n g2p v2p v2n 0 cint
 xc02b g2n g2p v2p v2n 0 cint
 xcl2 0 0 v2p v2n 0 cint
-xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd 0 branch
-xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd 0 branch
+xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
+xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
 xota3 g3p g3n outp outn vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 trimn3 vdd 0 ota
 xc03 g3n g3p outp outn 0 cint
-xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xtrim vdd 0 0 0 0 vbp trimp3 trimn3 vdd 0 trimdac
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -49,24 +49,24 @@ xtien xinn vcmo isolate isolateb vdd 0 tg
 xota1 x1p x1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd 0 ota
 xc01 g1n g1p v1p v1n 0 cint
 xcl1 0 0 v1p v1n 0 cint
-xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 input_branch
-xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 input_branch
-xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 
 * INT2
 xota2 x2p x2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd 0 ota
 xc02a g2n g2p v2p v2n 0 cint
 xc02b g2n g2p v2p v2n 0 cint
 xcl2 0 0 v2p v2n 0 cint
-xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd 0 branch
-xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd 0 branch
+xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
+xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
 
 * INT3 with the trim DAC, at code 16 for the loop gains, and the 2 pF loads
 xota3 x3p x3n outp outn vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 trimn3 vdd 0 ota
 xc03 g3n g3p outp outn 0 cint
-xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
-xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd 0 branch
+xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
+xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xtrim code4 code3 code2 code1 code0 vbp trimp3 trimn3 vdd 0 trimdac
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}

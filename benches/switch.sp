@@ -13,14 +13,6 @@ xin_down a down_in vdd 0 vdd 0 tg_in
 xtg_up a up vdd 0 vdd 0 tg
 xtg_down a down vdd 0 vdd 0 tg
 
-* the top-plate switch is swept about vcmi
-vcmi cmi 0 {vdd/4}
-vswing top cmi 0
-vup_top up_top top 1m
-vdown_top down_top top -1m
-xtop_up top up_top vdd 0 nmos_switch
-xtop_down top down_top vdd 0 nmos_switch
-
 .control
 dc vin 0.2 1.0 0.01
 let ron_in = 2m/(i(vdown_in) - i(vup_in))
@@ -31,11 +23,5 @@ dc vin 0.2 0.9 0.01
 let ron_gate = 2m/(i(vdown) - i(vup))
 let ron_tg_ohm = vecmax(ron_gate)
 echo "ron_tg_ohm = $&ron_tg_ohm"
-
-* top-plate switch about vcmi, over the virtual ground's swing and the input common-mode range
-dc vswing -0.1 0.1 0.01
-let ron_top = 2m/(i(vdown_top) - i(vup_top))
-let ron_top_ohm = vecmax(ron_top)
-echo "ron_top_ohm = $&ron_top_ohm"
 .endc
 .end

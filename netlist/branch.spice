@@ -1,12 +1,12 @@
 * switched-capacitor branch of 0.5 pF: the driven plate takes a in phase s and b in phase t,
 * the top plate rests on vcmi in phase s and joins the virtual ground vg in phase t, so each
 * cycle moves C (v(a) - v(b)) into vg. The top-plate switches run on the early phases, which
-* open first (bottom-plate sampling). Both sit near vcmi, so they are nmos only.
-.subckt branch a b vg vcmi s sb se t tb te vdd vss
+* open first (bottom-plate sampling).
+.subckt branch a b vg vcmi s sb se seb t tb te teb vdd vss
 xsa a bot s sb vdd vss tg
 xsb b bot t tb vdd vss tg
-xsr top vcmi se vss nmos_switch
-xsv top vg te vss nmos_switch
+xsr top vcmi se seb vdd vss tg
+xsv top vg te teb vdd vss tg
 
 * five 8 um units, matched to the 16-unit integrating capacitors
 xc1 top bot cap_cmim w=8u l=8u
@@ -20,25 +20,3 @@ cbot bot vss 5f
 cwbot bot vss 4f
 cwtop top vss 3f
 .ends branch
-
-* the input branch samples the DAC through two gates in parallel. the gate's on-resistance moves
-* with the signal and sets the sample's tracking lag, which gave the third harmonic at slow_cold.
-.subckt input_branch a b vg vcmi s sb se t tb te vdd vss
-xsa1 a bot s sb vdd vss tg
-xsa2 a bot s sb vdd vss tg
-xsb b bot t tb vdd vss tg
-xsr top vcmi se vss nmos_switch
-xsv top vg te vss nmos_switch
-
-* five 8 um units, as branch
-xc1 top bot cap_cmim w=8u l=8u
-xc2 top bot cap_cmim w=8u l=8u
-xc3 top bot cap_cmim w=8u l=8u
-xc4 top bot cap_cmim w=8u l=8u
-xc5 top bot cap_cmim w=8u l=8u
-
-* bottom plate with the second gate's junctions, and wiring
-cbot bot vss 5f
-cwbot bot vss 6f
-cwtop top vss 3f
-.ends input_branch

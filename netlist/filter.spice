@@ -3,7 +3,7 @@
 .subckt filter inp inn outp outn clk en ibias trim4 trim3 trim2 trim1 trim0 isolate isolateb swap swapb strobe comp vdd vss
 
 * clocks, bias and references
-xclk clk en ph1 ph1b ph1e ph2 ph2b ph2e vdd vss clkgen
+xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss clkgen
 xbias ibias en vbp vbpc vbnc vbn vdd vss bias
 xref en vcmo vcmi vdd vss vref
 
@@ -18,24 +18,24 @@ xtien xinn vcmo isolate isolateb vdd vss tg
 xota1 g1p g1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd vss ota
 xc01 g1n g1p v1p v1n vss cint
 xcl1 vss vss v1p v1n vss cint
-xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss input_branch
-xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss input_branch
-xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss branch
-xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss branch
+xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
 
 * INT2
 xota2 g2p g2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd vss ota
 xc02a g2n g2p v2p v2n vss cint
 xc02b g2n g2p v2p v2n vss cint
 xcl2 vss vss v2p v2n vss cint
-xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd vss branch
-xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph1 ph1b ph1e vdd vss branch
+xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
+xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
 
 * INT3 with the offset trim
 xota3 g3p g3n outp outn vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp3 trimn3 vdd vss ota
 xc03 g3n g3p outp outn vss cint
-xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss branch
-xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph2 ph2b ph2e vdd vss branch
+xc13p v2p outp g3n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
+xc13n v2n outn g3p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
 xtrim trim4 trim3 trim2 trim1 trim0 vbp trimp3 trimn3 vdd vss trimdac
 
 * comparator behind the swap gates

@@ -8,3 +8,6 @@ phase rising fell to 0.18 ns against at least 0.2 ns. Resizing the chain moved t
 20 ps, because most of the difference lay in the request inverter's own load. A 4 um by 4 um
 cap_cmim on each early request node now restores that load, and the early and late phases rise
 within 3 ps of each other at tt. The capacitor adds no transistor to the simulation.
+
+This clock generator was withdrawn together with the NMOS-only top-plate switches, which cost THD
+(see the note on them), and the generator with early-phase complements is used.

@@ -19,3 +19,6 @@ With three fixed-seed mismatch samples the gaps then span 0.334 ns to 0.686 ns a
 0.210 ns to 0.463 ns at fast_hot, and the leads 0.212 ns to 0.302 ns (`signoff sim
 signoff/dacsmoothingfilter.toml clkgen --corner slow_cold --samples 3`, and the same at fast_hot,
 schematic).
+
+This clock generator was withdrawn together with the NMOS-only top-plate switches, which cost THD
+(see the note on them), and the generator with early-phase complements is used.

@@ -20,3 +20,25 @@ cbot bot vss 5f
 cwbot bot vss 4f
 cwtop top vss 3f
 .ends branch
+
+* the input branch samples the DAC through two gates in parallel. the gate's on-resistance moves
+* with the signal and sets the sample's tracking lag, a source of the third harmonic at slow_cold.
+.subckt input_branch a b vg vcmi s sb se seb t tb te teb vdd vss
+xsa1 a bot s sb vdd vss tg
+xsa2 a bot s sb vdd vss tg
+xsb b bot t tb vdd vss tg
+xsr top vcmi se seb vdd vss tg
+xsv top vg te teb vdd vss tg
+
+* five 8 um units, as branch
+xc1 top bot cap_cmim w=8u l=8u
+xc2 top bot cap_cmim w=8u l=8u
+xc3 top bot cap_cmim w=8u l=8u
+xc4 top bot cap_cmim w=8u l=8u
+xc5 top bot cap_cmim w=8u l=8u
+
+* bottom plate with the second gate's junctions, and wiring
+cbot bot vss 5f
+cwbot bot vss 6f
+cwtop top vss 3f
+.ends input_branch

@@ -26,6 +26,12 @@ calibration-seeds: cosim layout
 calibration-dac-full: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at dac=1 -j $(JOBS) --out build/records/calibration_dac_full
 
+# shortest bench of every block at the crossings of the supply, temperature and passive ranges
+CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_wcs,tt_passives_bcs
+crossings: cosim layout
+	for bench in stability headroom switch comparator clkgen trim settling; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings/$$bench || exit 1; done
+
 # drawn integrator core, read by both configurations; the ota is simulated from Magic's
 # extraction with its fingers merged, since one device a finger costs ten times the run time
 layout:
@@ -37,7 +43,7 @@ layout:
 layout-images:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
 
-.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full
+.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full crossings
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

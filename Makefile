@@ -37,7 +37,7 @@ crossings: cosim layout
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
 	signoff extract layout/extract.toml ota
-	PYTHONPATH=python python3 -m dacsmoothingfilter.fingers build/extracted/ota.spice build/layout/ota_extracted.spice
+	PYTHONPATH=python python3 -m dacsmoothingfilter.fingers build/extracted/ota.spice cells/ota.spice build/layout/ota_extracted.spice
 
 # pictures of the drawn cells, committed under doc/layout/
 layout-images:

@@ -38,3 +38,14 @@ def test_shorted_dummy_is_dropped():
 def test_garbled_device_raises(line):
     with pytest.raises(ValueError):
         merge([line])
+
+
+def test_schematic_sets_drain_and_source():
+    schematic = ["xm1 d g s b sg13_lv_nmos w=4u l=0.13u ng=2 as=1p ad=0.5p ps=3u pd=1.5u"]
+    lines = [FINGER.format(0, "s", "d"), FINGER.format(1, "d", "s")]
+    merged = merge(lines, schematic)
+    fields = merged[0].split()
+    assert fields[1:5] == ["d", "g", "s", "b"]
+    values = dict(field.split("=") for field in fields[6:])
+    # both fingers carry ad=0.5p and as=0.25p as Magic gave them, whichever way round
+    assert number(values["ad"]) + number(values["as"]) == pytest.approx(1.5e-12)

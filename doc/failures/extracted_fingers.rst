@@ -13,3 +13,8 @@ and dummies with all four terminals on one net are dropped. Every wiring capacit
 configurations name the result as the ota's extracted netlist, which signoff compares with the
 schematic and with Magic's capacitance before it is simulated. The integrator bench then took 120
 CPU seconds at slow_cold.
+
+With the fingers merged in Magic's terminal order, three devices had drain and source the other way
+round from the schematic, and the stability bench found no operating point at tt (gmin and source
+stepping both failed), although the models are symmetric. The merge now takes each device's order
+from the schematic, and the bench converges (phase margin 75.6 to 82.7 degrees at tt).

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit design by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and with small numerical
-calculations, and nothing was simulated. A second reading of the plan and the specification added case S1.
-Every fix below is part of the design. A case whose part is not built yet names the part that will carry its test.
+calculations, and nothing was simulated. Every fix below is part of the design. A case whose part is not built yet names the part that will carry its test.
 
 .. list-table::
    :header-rows: 1
@@ -76,11 +75,81 @@ Every fix below is part of the design. A case whose part is not built yet names 
        one calibration run measured early.
      - The calibration bench takes 29 CPU minutes at tt with nominal devices and about 36 with mismatch. The
        whole sign-off is estimated at 460 CPU minutes, so the cap is not met yet and stands in signoff/pending.
-   * - S1
-     - The 3 mV limit on transistors must hold on the mismatch seed with the largest untrimmed offset. Three
-       arbitrary seeds can all sit in the middle of the trim range, so a trim DAC that compresses at its outer
-       codes would pass unseen.
-     - blocks offset_calibrated
-     - At each corner the untrimmed offset of every model seed is taken from short block runs, and the seed with
-       the largest one becomes one of the three transistor calibration samples.
-     - Waiting for the model and its per-seed block runs. Listed in signoff/pending.
+   * - R14
+     - The transistor calibration must hold on the mismatch seed with the largest untrimmed offset, but signoff
+       runs a row on seeds 1 to N only, and seed k of a block bench is another draw than seed k of the whole IP,
+       because draws follow the order of instances. The seed cannot be chosen.
+     - blocks offset_calibrated on the worst seed
+     - The outer codes are covered instead by the trim transfer of all 32 codes on transistors at every corner
+       with mismatch samples, and by the transistor calibration on seeds 1 to 8 at slow_cold, where the reach is
+       smallest, as a recorded make target.
+     - Trim transfer rows trim_monotonic (no reversed step), trim_step (0.5 to 1.5 LSB) and trim_reach (at
+       least the 12 mV budget plus 4 sigma of the comparator, 18 mV) at every corner with 3 samples;
+       doc/records.rst for the 8 seeds. The worst-seed case itself stays listed in signoff/pending with a
+       reason that starts with 'tool:'.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms, its sign-off was repeated on a fresh clone, and one
+bench was profiled. The cases below come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The sign-off took about 460 CPU minutes and 97 minutes of a fresh clone's CI, and 90% of a filter
+       transient is device evaluation. The calibration rows ran last.
+     - blocks CI
+     - The locked rows begin with the calibration rows. The filter transients run at reltol 1e-3, where
+       each figure moved by less than a tenth of its margin at tt, and the drawn ota is simulated with its
+       fingers merged. Benches run only as long as their measurement needs.
+     - doc/simulation_time.rst, with both tolerances of every changed bench; the README states the
+       sign-off's CPU and wall time with its run.
+   * - R11
+     - Attenuation at 9 MHz is 43.3 dB on transistors and 39.4 dB from the charge equations. The held samples
+       agree with the equations; C12's bottom plate kicks outp at the start of ph1.
+     - blocks model_agreement
+     - The model is to carry the waveform within each clock (next step). The response bench prints the
+       held-sample attenuation beside the whole-waveform one.
+     - Response bench: attenuation_held_db beside attenuation_db; doc/output_kick.rst.
+   * - R12
+     - THD at slow_cold is -59.8 dB, third-order.
+     - blocks thd
+     - Bias references lowered to 0.15 V (attempt 1), then a doubled input sampling gate (attempt 2). The third
+       harmonic that is left comes from the branch switches, not from the output headroom.
+     - THD bench at every corner; doc/failures/thd_slow_cold_headroom.rst. Still listed in signoff/pending.
+   * - R13
+     - The 32 codes reach 18.6 mV at slow_cold against 19.2 mV of untrimmed budget plus comparator offset.
+     - degrades offset_calibrated
+     - A larger comparator pair and latch with a weaker tail bring the comparator's offset sigma to about
+       0.5 to 0.7 mV.
+     - Comparator rows comparator_offset and comparator_offset_sigma with 12 samples at every corner; trim_reach.
+   * - R15
+     - The four gain-boost loops of each OTA were not shown stable.
+     - degrades settling
+     - None needed.
+     - Stability bench, row boost_stability (at least 60 degrees) for every boost loop of every OTA in both
+       phases at every corner.
+   * - R16
+     - A CMFB fault with ph1 and ph2 swapped throughout only renames the two units.
+     - blocks the faults check
+     - One unit's refresh switches on its join phase, in the schematic and the layout alike.
+     - [[fault]] cmfb_refresh_phase, caught by the startup row.
+   * - R17
+     - The drawn cells' schematics carried ideal capacitors, which LVS refuses.
+     - blocks LVS
+     - ota and cint carry none; extraction supplies them.
+     - lvs of signoff/dacsmoothingfilter_core.toml.
+   * - R18
+     - Eight transistor seeds at every corner and four transistor input variants would not fit one step.
+     - blocks the step
+     - Seeds 1 to 8 at slow_cold and the DAC at plus full scale at fast_hot as make targets on transistors;
+       the other variants on the model in the next step.
+     - make calibration-seeds and make calibration-dac-full, recorded in doc/records.rst.

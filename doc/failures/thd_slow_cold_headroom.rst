@@ -77,3 +77,17 @@ doubling the branch gate gives -66.7 dB, and a sampling capacitor starting from 
 V1 gives the same -64.5 dB, so it is the tracking lag and not the step from V1. With attempt 1 the row is
 met by 0.06 dB. A wider margin needs lower on-resistance at mid-supply in the branch switches, which are
 outside the bias cell.
+
+Doubling every transmission gate of the filter instead gives -57.5 dB at slow_cold, which points at the
+charge that the gates leave on the virtual grounds more than at their resistance.
+
+Attempt 2 and the drawn ota
+---------------------------
+
+Attempt 2 samples the input through two branch gates in parallel (the input branch of the netlist),
+which halves the on-resistance that sets the tracking lag. By then the whole-filter benches simulated the
+drawn ota from its extraction. On that circuit slow_cold gives -59.25 dB without attempt 2 and
+-59.83 dB with it (``signoff sim signoff/dacsmoothingfilter.toml thd --corner slow_cold``, extracted ota
+and cint), so the extracted wiring costs about 0.8 dB and attempt 2 wins back 0.6 dB. The row is
+missed by 0.17 dB and stays listed in signoff/pending. The next attempt is on the gates themselves:
+smaller top-plate gates with dummy halves that take back their channel charge.

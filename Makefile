@@ -24,7 +24,7 @@ calibration-seeds: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
 
 calibration-dac-full: cosim layout
-	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at dac=1 -j $(JOBS) --out build/records/calibration_dac_full
+	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at level=1 -j $(JOBS) --out build/records/calibration_dac_full
 
 # shortest bench of every block at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_wcs,tt_passives_bcs

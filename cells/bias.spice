@@ -13,14 +13,14 @@ xmn1 n1 vbn vss vss sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=
 xmn1c vbp ibias n1 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xmn0c
 xmp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four unit fingers of the ota pmos sources
 
-* fold-node reference: 0.15 v plus the vgs of the nmos boost sense device
+* fold-node reference: 0.2 v plus the vgs of the nmos boost sense device
 xmp2 vbnc vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 20 ua
 xmn2 vbnc vbnc nx vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of the sense device at twice its current
-xr2 nx vss vss rppd w=1e-6 l=27e-6 $ 7.5 kohm, leaves the sinks 30 mv above saturation at slow_cold
+xr2 nx vss vss rppd w=1e-6 l=36e-6 $ 10 kohm
 xc2 vbnc vss cap_cmim w=20u l=20u $ 600 ff
 
-* load-drain reference, vdd less 0.15 v less the sense vsg
-xr3 vdd nq vss rppd w=1e-6 l=27e-6 $ 7.5 kohm, leaves the loads barely in saturation at slow_cold
+* load-drain reference, vdd less 0.2 v less the sense vsg
+xr3 vdd nq vss rppd w=1e-6 l=36e-6 $ 10 kohm
 xmp3 vbpc vbpc nq vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of the pmos boost sense device
 xmn3c vbpc ibias n3 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xmn0c
 xmn3 n3 vbn vss vss sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 20 ua

@@ -81,6 +81,16 @@ outside the bias cell.
 Doubling every transmission gate of the filter instead gives -57.5 dB at slow_cold, which points at the
 charge that the gates leave on the virtual grounds more than at their resistance.
 
+Attempt 1 withdrawn
+-------------------
+
+With the fold nodes at 0.15 V the sinks run close to the edge of saturation, and the output common mode
+moved further from vcmo. The sign-off's startup bench on the drawn core then ended 24 to 26 mV from the
+target at slow_cold against the 20 mV band, and 18.7 mV at tt, so the row failed. With the references
+back at 0.2 V (10 kOhm) it ends 18.1 to 19.3 mV away and settles in 0.93 us at slow_cold
+(``signoff sim signoff/dacsmoothingfilter.toml startup --corner slow_cold``, extracted ota and cint),
+and THD at slow_cold is -59.39 dB with attempt 2 in place.
+
 Attempt 2 and the drawn ota
 ---------------------------
 
@@ -89,5 +99,5 @@ which halves the on-resistance that sets the tracking lag. By then the whole-fil
 drawn ota from its extraction. On that circuit slow_cold gives -59.25 dB without attempt 2 and
 -59.83 dB with it (``signoff sim signoff/dacsmoothingfilter.toml thd --corner slow_cold``, extracted ota
 and cint), so the extracted wiring costs about 0.8 dB and attempt 2 wins back 0.6 dB. The row is
-missed by 0.17 dB and stays listed in signoff/pending. The next attempt is on the gates themselves:
+missed by 0.17 dB with attempt 1 and by 0.61 dB without it, and stays listed in signoff/pending. The next attempt is on the gates themselves:
 smaller top-plate gates with dummy halves that take back their channel charge.

@@ -34,14 +34,18 @@ crossings: cosim layout
 
 # drawn integrator core, read by both configurations; the ota is simulated from Magic's
 # extraction with its fingers merged, since one device a finger costs ten times the run time
+# the kit's PCell library writes and deletes fixed names in the temporary folder, so two builds
+# at once (the sign-off's fault copies) each get a folder of their own
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py build/layout
+	mkdir -p build/layout/tmp
+	TMPDIR=build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py build/layout
 	signoff extract layout/extract.toml ota
 	PYTHONPATH=python python3 -m dacsmoothingfilter.fingers build/extracted/ota.spice cells/ota.spice build/layout/ota_extracted.spice
 
 # pictures of the drawn cells, committed under doc/layout/
 layout-images:
-	$(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
+	mkdir -p build/layout/tmp
+	TMPDIR=build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
 
 .PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full crossings
 

@@ -1,0 +1,122 @@
+Simulation time
+===============
+
+A filter transient spends about 90% of its time evaluating devices, so its cost follows the number of
+transistors and the number of time points. The sign-off must fit 250 CPU minutes and 40 minutes on 8
+cores with the drawn core. Three measures hold it there.
+
+* The filter transients (calibration, response, thd, image, settling, startup and the drawn core's
+  integrator bench) set reltol to 1e-3 in the deck, against 1e-4 in the configuration. This was taken
+  only where every figure moved by less than a tenth of its margin at tt, as the table below shows.
+* The drawn ota is simulated from Magic's extraction with the fingers of each device merged into one
+  device, as the schematic writes it (doc/failures/extracted_fingers.rst). With one device a finger the
+  image bench took 1704 CPU seconds at tt instead of 145.
+* Each bench runs only as long as its measurement needs: the response bench fits its 250 kHz tone over
+  half a period with the offset (7 us of transient in place of 9 us), and the calibration bench ends
+  0.6 us after done.
+
+Tolerance against the figures
+-----------------------------
+
+Both columns come from ``signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt`` on the
+netlists of commit 888ea42 (schematic), once with the configuration's reltol of 1e-4 and once with the
+deck at 1e-3. CPU time is the user time of the whole command. Calibration ran with ``--samples 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - reltol 1e-4
+     - reltol 1e-3
+     - Tenth of the margin
+     - CPU 1e-4
+     - CPU 1e-3
+   * - calibration
+     - offset_mv, seed 1, at done and 0.5 us later
+     - 1.371, 1.374 mV
+     - 1.376, 1.378 mV
+     - 0.08 mV
+     - 2291 s
+     - 961 s
+   * - calibration
+     - offset_mv, seed 2, at done and 0.5 us later
+     - 1.148, 1.149 mV
+     - 1.150, 1.150 mV
+     - 0.08 mV
+     -
+     -
+   * - calibration
+     - final code, seeds 1 and 2
+     - 12, 16
+     - 12, 16
+     - the same codes
+     -
+     -
+   * - calibration
+     - untrimmed_mv, seeds 1 and 2 (reported)
+     - 5.148, 1.111 mV
+     - 5.142, 1.113 mV
+     - no limit
+     -
+     -
+   * - response
+     - flatness_db
+     - 0.04406 dB
+     - 0.04293 dB
+     - 0.046 dB
+     - 1084 s
+     - 459 s
+   * - response
+     - attenuation_db
+     - 43.29 dB
+     - 43.18 dB
+     - 1.33 dB
+     -
+     -
+   * - response
+     - power_mw
+     - 5.4623 mW
+     - 5.4619 mW
+     - 0.054 mW
+     -
+     -
+   * - thd
+     - thd_db
+     - -67.25 dB
+     - -67.44 dB
+     - 0.73 dB
+     - 447 s
+     - 197 s
+   * - thd
+     - swing_v, largest
+     - 0.2318 V
+     - 0.2314 V
+     - 0.0018 V
+     -
+     -
+   * - image
+     - image_db
+     - 61.61 dB
+     - 61.48 dB
+     - 3.16 dB
+     - 313 s
+     - 145 s
+   * - settling
+     - settle_ns, largest
+     - 9.145 ns
+     - 9.158 ns
+     - 0.19 ns
+     - 252 s
+     - 150 s
+   * - startup
+     - settle_us, largest
+     - 0.9501 us
+     - 0.9501 us
+     - 0.005 us
+     - 362 s
+     - 161 s
+
+The response rows of that comparison ran the earlier 9 us deck. The present deck's fit over half a period,
+applied to the same waveforms, gives -6.0277 dB at 250 kHz against -6.0279 dB from the whole period.
+The integrator bench of the drawn core takes the settling bench's setting.

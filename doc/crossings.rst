@@ -1,0 +1,126 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with cold and low supply and fast devices with hot and high
+supply. The specification's ranges also allow the other pairings, and the passives vary apart from the
+transistors. The shortest bench of every block was run once at four crossings with nominal devices, by
+``make crossings`` (crossings/crossings.toml, the sign-off's cells, options and benches, with the drawn
+ota and cint extracted) at the commit that added this record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold_high
+     - ss
+     - 1.32 V
+     - -20 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - tt_passives_wcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - wcs
+   * - tt_passives_bcs
+     - tt
+     - 1.2 V
+     - 27 C
+     - bcs
+
+Every figure holds the limit of its row in the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - slow_cold_high
+     - fast_hot_low
+     - tt_passives_wcs
+     - tt_passives_bcs
+   * - differential phase margin, every OTA and phase (at least 60 deg)
+     - 75.4 deg
+     - 76.2 deg
+     - 76.0 deg
+     - 76.0 deg
+   * - common-mode phase margin (at least 45 deg)
+     - 96.0 deg
+     - 100.9 deg
+     - 98.0 deg
+     - 99.6 deg
+   * - gain-boost loop phase margin (at least 60 deg)
+     - 68.0 deg
+     - 72.6 deg
+     - 69.8 deg
+     - 70.4 deg
+   * - OTA DC gain (at least 66 dB)
+     - 77.2 dB
+     - 72.2 dB
+     - 74.9 dB
+     - 75.0 dB
+   * - folding pole over unity-gain frequency (at least 3)
+     - 5.39
+     - 6.37
+     - 5.81
+     - 6.05
+   * - input pair gate-source voltage (at most 0.6 V)
+     - 0.534 V
+     - 0.388 V
+     - 0.469 V
+     - 0.469 V
+   * - tail headroom (at least 0.15 V)
+     - 0.435 V
+     - 0.414 V
+     - 0.415 V
+     - 0.417 V
+   * - input switch on-resistance (at most 500 Ohm)
+     - 115 Ohm
+     - 94 Ohm
+     - 108 Ohm
+     - 108 Ohm
+   * - branch switch on-resistance (at most 600 Ohm)
+     - 157 Ohm
+     - 129 Ohm
+     - 147 Ohm
+     - 147 Ohm
+   * - comparator decision, slowest (at most 5 ns), wrong decisions (none)
+     - 1.31 ns, 0
+     - 1.62 ns, 0
+     - 1.44 ns, 0
+     - 1.44 ns, 0
+   * - narrowest phase (at least 11.5 ns)
+     - 11.97 ns
+     - 11.97 ns
+     - 11.95 ns
+     - 11.99 ns
+   * - non-overlap gaps (0.2 to 0.7 ns)
+     - 0.257 to 0.549 ns
+     - 0.239 to 0.507 ns
+     - 0.262 to 0.562 ns
+     - 0.229 to 0.495 ns
+   * - early lead (0.2 to 0.4 ns)
+     - 0.269 to 0.270 ns
+     - 0.242 ns
+     - 0.274 to 0.275 ns
+     - 0.241 to 0.242 ns
+   * - trim reach (at least 18 mV), reversed steps (none), steps
+     - 18.8 mV, 0, 0.98 to 1.03 LSB
+     - 22.9 mV, 0, 0.98 to 1.03 LSB
+     - 20.7 mV, 0, 0.98 to 1.03 LSB
+     - 20.7 mV, 0, 0.98 to 1.03 LSB
+   * - settling to 0.1%, worst integrator (at most 11 ns)
+     - 9.74 ns
+     - 10.19 ns
+     - 10.24 ns
+     - 9.69 ns
+
+No block stopped working or missed a row at a crossing, so no row was added. The runs took 1650 CPU
+seconds in all. Mismatch samples were not run at the crossings.

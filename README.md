@@ -77,23 +77,32 @@ make check
 ```
 
 `make setup` installs scipy and pytest and builds the Verilator model of the calibration logic for d_cosim.
-`make check` runs the Python tests and then `signoff run` on every configuration in `signoff/`. This is the test
+`make check` runs the Python tests, draws the core (`make layout`: GDS, Magic's extraction through `signoff
+extract` and the merge of its fingers, all under `build/`) and then `signoff run` on every configuration in
+`signoff/`. This is the test
 command that CI (`.ci/run`) calls. One bench at one corner runs with
 `signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt`.
+
+Records outside CI are make targets: `make calibration-seeds` (transistor calibration on seeds 1 to 8 at
+slow_cold), `make calibration-dac-full` (the DAC held at plus full scale at fast_hot) and `make crossings`.
+Their results are in doc/records.rst and doc/crossings.rst. `make layout-images` renders the pictures under
+doc/layout/.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf cells, one hand-written SPICE subcircuit each |
-| `netlist/` | switched-capacitor branch, filter and the IP top with the logic |
+| `netlist/` | switched-capacitor branches, filter and the IP top with the logic |
+| `layout/` | drawing script of the integrator core (ota and cint) on klayout.db, and the extraction configuration |
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each row of the specification |
-| `python/dacsmoothingfilter/` | coefficient synthesis, settling extraction, tone and THD measurement |
-| `python/post.py` | figures of the transient benches from their waveforms |
-| `tests/` | pytest tests of the Python code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and notes on design failures |
+| `python/dacsmoothingfilter/` | coefficient synthesis, settling extraction, tone, THD and noise estimate, finger merge of the extraction |
+| `python/post.py` | figures of the transient and noise benches from what each deck writes |
+| `tests/` | pytest tests of the Python code, and the planted faults under `tests/faults/` |
+| `signoff/` | sign-off configurations (filter, drawn core), the locked limits and the pending list |
+| `crossings/` | configuration of the crossings outside the sign-off corners |
+| `doc/` | design review, simulation time, records, crossings, noise, layout pictures and notes on design failures |
 
 ## Ports
 

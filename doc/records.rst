@@ -91,8 +91,8 @@ shows is the calibration itself.
    * - Seed
      - Untrimmed offset, DAC at plus full scale
      - Final code, DAC at plus full scale
-     - Untrimmed offset, DAC at mid code (sign-off run)
-     - Final code, DAC at mid code (sign-off run)
+     - Untrimmed offset, DAC at mid code (signoff run at 736443f)
+     - Final code, DAC at mid code (signoff run at 736443f)
    * - 1
      - 1.367 mV
      - 15
@@ -105,5 +105,6 @@ shows is the calibration itself.
      - 15
 
 The untrimmed offsets agree to the microvolt and the codes are the same, so with the input isolated a
-DAC at full scale leaves no trace in the calibration at fast_hot. The sign-off run's seeds 1 to 3 at
-slow_cold also equal seeds 1 to 3 above, to every printed digit.
+DAC at full scale leaves no trace in the calibration at fast_hot. Seeds 1 to 3 at slow_cold of
+``signoff run`` at commit 736443f (.ci/run on a fresh clone) also equal seeds 1 to 3 above, to every
+printed digit.

@@ -120,3 +120,80 @@ deck at 1e-3. CPU time is the user time of the whole command. Calibration ran wi
 The response rows of that comparison ran the earlier 9 us deck. The present deck's fit over half a period,
 applied to the same waveforms, gives -6.0277 dB at 250 kHz against -6.0279 dB from the whole period.
 The integrator bench of the drawn core takes the settling bench's setting.
+
+The sign-off as it stands
+-------------------------
+
+``.ci/run`` on a fresh clone of commit 736443f with an empty HOME took 11674 CPU seconds and 1682 s of
+wall time for the setup, the tests, the layout build and ``signoff run`` of signoff/dacsmoothingfilter.toml
+on 8 cores, and ``signoff run -j 8`` of signoff/dacsmoothingfilter_core.toml in the same clone took 365
+CPU seconds and 180 s. Together that is 201 CPU minutes and 31 minutes, against 250 and 40. For its
+first 10 minutes the run shared the machine with the last three runs of ``make calibration-seeds``.
+The clock rows' mismatch samples at slow_cold and fast_hot were added after that run and add about 6
+runs of 45 s.
+
+Each bench's time in that run is the time between its deck being written and its last output, with 8
+runs on 8 cores, so it is close to the run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run at tt
+     - All runs
+   * - calibration
+     - 9 (3 seeds at each corner)
+     - 739 s
+     - 6531 s
+   * - response
+     - 3
+     - 449 s
+     - 1406 s
+   * - thd
+     - 3
+     - 238 s
+     - 727 s
+   * - startup (both rails)
+     - 3
+     - 183 s
+     - 548 s
+   * - comparator
+     - 39 (12 seeds and nominal at each corner)
+     - 13 s
+     - 516 s
+   * - image
+     - 3
+     - 165 s
+     - 492 s
+   * - settling
+     - 3
+     - 160 s
+     - 473 s
+   * - stability
+     - 3
+     - 76 s
+     - 337 s
+   * - headroom
+     - 3
+     - 98 s
+     - 283 s
+   * - clkgen
+     - 6 (3 seeds at tt and nominal at each corner)
+     - 44 s
+     - 272 s
+   * - trim
+     - 9
+     - 5 s
+     - 50 s
+   * - noise
+     - 3
+     - 6 s
+     - 24 s
+   * - switch
+     - 3
+     - under 1 s
+     - 1 s
+
+The planted CMFB fault reran the startup row at every corner in 201 s. In the drawn core's run the
+integrator bench took 173 s for both corners.

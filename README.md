@@ -27,40 +27,61 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Figures from the schematic: the transistor netlists of `cells/` with estimated junction, wire and MIM bottom-plate
-capacitance. No layout is drawn yet. Each figure comes from `signoff sim signoff/dacsmoothingfilter.toml BENCH
---corner CORNER` on the netlists as committed here, nominal devices unless the row says otherwise; the bench is
-named in the table. CI repeats every row at every corner through `signoff run`.
+Every figure below comes from `signoff run` at commit 736443f, run by `.ci/run` on a fresh clone with an empty
+HOME, unless the row names another run. The ota and cint are simulated from their drawn layouts (Magic's
+capacitance extraction, with the fingers of each device merged), every other cell from its schematic with
+estimated junction and wire loads. Nominal devices, except where a row names mismatch seeds.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.6 dB | 61.5 dB | 61.7 dB | image |
-| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.044 dB | 0.028 dB | 0.047 dB | response |
-| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.3 dB | 43.2 dB | 43.4 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -67.3 dB | -59.8 dB (missed) | -74.4 dB | thd |
-| supply power | at most 6 mW at tt | 5.46 mW | 4.66 mW | 6.28 mW | response |
-| settling to 0.1%, worst integrator | at most 11 ns | 9.15 ns | 9.72 ns | 9.21 ns | settling |
-| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.95 us | 0.80 us | 0.68 us | startup |
-| phase margin, differential, every OTA in both phases | at least 60 deg | 75.7 deg | 74.2 deg | 75.2 deg | stability |
-| phase margin, common mode | at least 45 deg | 100.4 deg | 94.5 deg | 100.7 deg | stability |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.5 dB | 61.9 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.032 dB | 0.048 dB | response |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.5 dB | 43.4 dB | 43.6 dB | response |
+| attenuation at 9 MHz, held samples 10 ns into each clock (reported) | none | 39.6 dB | 39.7 dB | 39.6 dB | response |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -66.7 dB | -59.4 dB (missed) | -72.9 dB | thd |
+| supply power | at most 6 mW at tt | 5.50 mW | | | response |
+| settling to 0.1%, worst integrator | at most 11 ns | 9.97 ns | 10.26 ns | 9.88 ns | settling |
+| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.26 ns | 9.88 ns | integrator |
+| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.73 us | 0.93 us | 0.65 us | startup |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 76.1 deg | 74.2 deg | 75.6 deg | stability |
+| phase margin, common mode | at least 45 deg | 98.9 deg | 92.4 deg | 99.6 deg | stability |
+| phase margin, every gain-boost loop | at least 60 deg | 70.0 deg | 70.0 deg | 70.5 deg | stability |
 | OTA DC gain | at least 66 dB | 75.0 dB | 72.7 dB | 76.3 dB | stability |
-| folding pole over unity-gain frequency | at least 3 | 5.06 | 4.46 | 5.32 | stability |
+| folding pole over unity-gain frequency | at least 3 | 5.91 | 5.33 | 6.37 | stability |
 | input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
 | input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
+| branch switch on-resistance, 0.2 V to 0.9 V | at most 600 Ohm | 147 Ohm | 582 Ohm | 80 Ohm | switch |
 | phase widths | at least 11.5 ns | 11.97 ns | 11.80 ns | 12.04 ns | clkgen |
-| non-overlap gaps | 0.2 ns to 0.7 ns | 0.25 to 0.53 ns | 0.31 to 0.68 ns | 0.22 to 0.45 ns | clkgen |
-| comparator decision, 0.2 mV to 50 mV | at most 5 ns | 0.62 ns | 1.06 ns | 0.49 ns | comparator |
-| output offset after calibration, mismatch seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.47 to 1.37 mV | 0.25 to 0.63 mV | 0.30 to 1.08 mV | calibration |
-| untrimmed output offset, same seeds, at the reset code 16 | reported | 1.11 to 5.15 mV | 1.08 to 5.18 mV | 1.03 to 5.31 mV | calibration |
+| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.230 to 0.540 ns | 0.286 to 0.694 ns | 0.202 to 0.454 ns | clkgen |
+| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.238 to 0.275 ns | 0.306 to 0.366 ns | 0.1945 ns (missed, seed 3) | clkgen |
+| comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
+| comparator offset sigma, 12 seeds | at most 1.5 mV | 0.51 mV | 0.51 mV | 0.67 mV | comparator |
+| trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
+| trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.19 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
+| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.05 to 1.05 mV | 0.59 to 1.61 mV | 0.02 to 0.25 mV | calibration |
+| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 1.01 to 1.49 mV | 0.53 to 1.70 mV | 1.37 to 1.73 mV | calibration |
 | calibration done after enable | at most 10 us | 7.73 us | 7.73 us | 7.73 us | calibration |
+| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 239 uVrms | 209 uVrms | 363 uVrms | noise |
 
-The power at fast_hot is printed for information, since the specification sets the power limit at tt only.
-THD at slow_cold misses its limit by 0.2 dB and is listed in `signoff/pending` with its cause. The calibration
-figures at slow_cold and fast_hot come from `signoff run` of the clean clone at commit e0f03f1, schematic, seeds 1 to 3. The bench runs the whole IP with the logic for
-8.6 us and took 29 CPU minutes at tt on one thread with nominal devices and about 36 with mismatch. The whole
-sign-off is estimated from these bench runs at about 460 CPU minutes, well over the 200 CPU minutes that the
-plan allows. The noise estimate, the
-real-number model, the logic's own bench and flow, the layout and the planted faults are not built yet.
+The gap and lead at slow_cold and fast_hot with seeds come from `signoff sim signoff/dacsmoothingfilter.toml clkgen
+--corner slow_cold,fast_hot` at the commit that gave those rows their samples at every corner; the comparator
+sigma at tt and slow_cold is from the run of its own bench with 12 seeds (0.53 and 0.51 mV in the branch that
+made it, 0.505 to 0.672 mV over the three corners in the sign-off run). The power at fast_hot is not judged,
+since the specification sets the power limit at tt only.
+
+THD at slow_cold misses its limit by 0.6 dB and the early lead of seed 3 at fast_hot misses by 5.5 ps. Both are
+listed in `signoff/pending`, with their attempts in doc/failures/. The noise estimate is pessimistic
+(doc/noise.rst) and the stretch row gates nothing. The drawn core, signoff/dacsmoothingfilter_core.toml, ended
+SIGNOFF PASS in the same clone: DRC clean, LVS matched (ota 61 devices, cint 32), the settling row met and the
+planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
+
+The whole sign-off took 201 CPU minutes and 31 minutes of wall time on 8 cores (doc/simulation_time.rst), against
+250 and 40. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
+scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
+doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
+datasheet are not built yet.
+
+![ota layout](doc/layout/ota.png) ![cint layout](doc/layout/cint.png)
 
 ## Setting up and signing off
 

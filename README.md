@@ -55,7 +55,7 @@ estimated junction and wire loads. Nominal devices, except where a row names mis
 | non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.230 to 0.540 ns | 0.286 to 0.694 ns | 0.202 to 0.454 ns | clkgen |
 | early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.238 to 0.275 ns | 0.306 to 0.366 ns | 0.1945 ns (missed, seed 3) | clkgen |
 | comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
-| comparator offset sigma, 12 seeds | at most 1.5 mV | 0.51 mV | 0.51 mV | 0.67 mV | comparator |
+| comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.51 to 0.67 mV over the three corners, the largest at fast_hot | | | comparator |
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
 | trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.19 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
 | output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.05 to 1.05 mV | 0.59 to 1.61 mV | 0.02 to 0.25 mV | calibration |
@@ -64,9 +64,7 @@ estimated junction and wire loads. Nominal devices, except where a row names mis
 | output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 239 uVrms | 209 uVrms | 363 uVrms | noise |
 
 The gap and lead at slow_cold and fast_hot with seeds come from `signoff sim signoff/dacsmoothingfilter.toml clkgen
---corner slow_cold,fast_hot` at the commit that gave those rows their samples at every corner; the comparator
-sigma at tt and slow_cold is from the run of its own bench with 12 seeds (0.53 and 0.51 mV in the branch that
-made it, 0.505 to 0.672 mV over the three corners in the sign-off run). The power at fast_hot is not judged,
+--corner slow_cold,fast_hot` at the commit that gave those rows their samples at every corner. The power at fast_hot is not judged,
 since the specification sets the power limit at tt only.
 
 THD at slow_cold misses its limit by 0.6 dB and the early lead of seed 3 at fast_hot misses by 5.5 ps. Both are

@@ -73,8 +73,8 @@ calculations, and nothing was simulated. Every fix below is part of the design. 
      - blocks CI
      - A 200 CPU-minute cap, 3 seeds for the calibration rows, benches sized to their measurement, and the cost of
        one calibration run measured early.
-     - The calibration bench takes 29 CPU minutes at tt with nominal devices and about 36 with mismatch. The
-       whole sign-off is estimated at 460 CPU minutes, so the cap is not met yet and stands in signoff/pending.
+     - Replaced by R10. The sign-off now takes 201 CPU minutes and 31 minutes on 8 cores with the drawn core
+       (doc/simulation_time.rst), within the 250 and 40 that R10 sets.
    * - R14
      - The transistor calibration must hold on the mismatch seed with the largest untrimmed offset, but signoff
        runs a row on seeds 1 to N only, and seed k of a block bench is another draw than seed k of the whole IP,

@@ -12,8 +12,8 @@ on the late drivers did not help. The fix has three parts:
   skew down to 25 ps at slow_cold and 8 ps at fast_hot,
 - the NMOS of each early driver is 4 um against a 24 um PMOS, so the early fall slows at the slow
   corner more than at the fast one, which cuts the largest gap at slow_cold by about 60 ps,
-- the lead resistor went from 15 um to 21 um and the guard resistor from 30.5 um to 36 um, to put
-  the lead at fast_hot and the smallest gap at fast_hot back above 0.2 ns.
+- the early-lead resistor went from 15 um to 21 um and the guard resistor from 30.5 um to 36 um, to put
+  the early lead at fast_hot and the smallest gap at fast_hot back above 0.2 ns.
 
 With three fixed-seed mismatch samples the gaps then span 0.334 ns to 0.686 ns at slow_cold and
 0.210 ns to 0.463 ns at fast_hot, and the leads 0.212 ns to 0.302 ns (`signoff sim

@@ -31,7 +31,7 @@ almost the whole 0.2 to 0.7 ns window (``signoff sim signoff/dacsmoothingfilter.
      - 0.2044 ns
      - 0.192 to 0.695 ns
 
-A longer lead line lifts the lead but takes the same time out of the gap that follows the late
+A longer lead line lifts the early lead but takes the same time out of the gap that follows the late
 phase, and a longer guard line gives it back only by widening the slow_cold gap past 0.7 ns. The
-generator is kept as drawn and the lead row stays listed. Its spread over corners, not the mean,
+generator is kept as drawn and the early-lead row stays listed. Its spread over corners, not the mean,
 is what a fix must shrink.

@@ -5,7 +5,7 @@ The sign-off corners pair slow devices with cold and low supply and fast devices
 supply. The specification's ranges also allow the other pairings, and the passives vary apart from the
 transistors. The shortest bench of every block was run once at four crossings with nominal devices, by
 ``make crossings`` (crossings/crossings.toml, the sign-off's cells, options and benches, with the drawn
-ota and cint extracted) at the commit that added this record.
+ota and cint extracted) at commit 70f4bf3, whose circuits and benches equal those of 736443f.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,9 @@
 Calibration records
 ===================
 
-Two transistor runs of the whole IP with its logic are too long for CI and are kept as make targets. Each
-was run once at the commit that added this record, with the drawn ota and cint extracted and every
-other cell from its schematic. A seed of these runs is the same draw as that seed of the sign-off's
+Two transistor runs of the whole IP with its logic are too long for CI and are kept as make targets. The
+seeds ran once at commit 70f4bf3 and the DAC at full scale at commit 1558ffb, whose circuits and benches
+equal those of 736443f, with the drawn ota and cint extracted and every other cell from its schematic. A seed of these runs is the same draw as that seed of the sign-off's
 calibration row at the same corner, since both run the same netlist.
 
 Seeds 1 to 8 at slow_cold

@@ -64,7 +64,7 @@ estimated junction and wire loads. Nominal devices, except where a row names mis
 | output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 239 uVrms | 209 uVrms | 363 uVrms | noise |
 
 The gap and lead at slow_cold and fast_hot with seeds come from `signoff sim signoff/dacsmoothingfilter.toml clkgen
---corner slow_cold,fast_hot` at the commit that gave those rows their samples at every corner. The power at fast_hot is not judged,
+--corner slow_cold,fast_hot` at commit 02859de, which gave those rows their samples at every corner (same circuits as 736443f). The power at fast_hot is not judged,
 since the specification sets the power limit at tt only.
 
 THD at slow_cold misses its limit by 0.6 dB and the early lead of seed 3 at fast_hot misses by 5.5 ps. Both are

@@ -129,8 +129,9 @@ wall time for the setup, the tests, the layout build and ``signoff run`` of sign
 on 8 cores, and ``signoff run -j 8`` of signoff/dacsmoothingfilter_core.toml in the same clone took 365
 CPU seconds and 180 s. Together that is 201 CPU minutes and 31 minutes, against 250 and 40. For its
 first 10 minutes the run shared the machine with the last three runs of ``make calibration-seeds``.
-The clock rows' mismatch samples at slow_cold and fast_hot were added after that run and add about 6
-runs of 45 s.
+The clock rows' mismatch samples at slow_cold and fast_hot were added after that run. ``.ci/run`` on a
+fresh clone of commit fdad2fa, with them and on an otherwise idle machine, took 10534 CPU seconds and
+1574 s of wall time for everything, both configurations included: 176 CPU minutes and 26 minutes.
 
 Each bench's time in that run is the time between its deck being written and its last output, with 8
 runs on 8 cores, so it is close to the run's CPU time.

@@ -73,8 +73,10 @@ listed in `signoff/pending`, with their attempts in doc/failures/. The noise est
 SIGNOFF PASS in the same clone: DRC clean, LVS matched (ota 61 devices, cint 32), the settling row met and the
 planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 
-The whole sign-off took 201 CPU minutes and 31 minutes of wall time on 8 cores (doc/simulation_time.rst), against
-250 and 40. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
+The whole `.ci/run` on a fresh clone of commit fdad2fa (empty HOME, machine otherwise idle), with both
+configurations, took 176 CPU minutes and 26 minutes of wall time on 8 cores, against 250 and 40. It ended SIGNOFF
+OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core, and its figures equal
+those above (doc/simulation_time.rst). Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
 scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
 doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
 datasheet are not built yet.

@@ -2,6 +2,7 @@ integrators of the drawn core settling after a full-scale input step
 * signoff supplies the extracted ota and cint; the other cells come from their schematics
 .include $ROOT/cells/tg_in.spice
 .include $ROOT/cells/tg.spice
+.include $ROOT/cells/tg_top.spice
 .include $ROOT/cells/clkgen.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/vref.spice

@@ -5,7 +5,8 @@ The sign-off corners pair slow devices with cold and low supply and fast devices
 supply. The specification's ranges also allow the other pairings, and the passives vary apart from the
 transistors. The shortest bench of every block was run once at four crossings with nominal devices, by
 ``make crossings`` (crossings/crossings.toml, the sign-off's cells, options and benches, with the drawn
-ota and cint extracted) at commit 70f4bf3, whose circuits and benches equal those of 736443f.
+ota and cint extracted) at commit COMMIT, with tg_top on the top plates and the resized clock generator (the earlier
+table, at commit 70f4bf3, is in the history of this file).
 
 .. list-table::
    :header-rows: 1
@@ -47,15 +48,15 @@ Every figure holds the limit of its row in the sign-off configuration.
      - tt_passives_wcs
      - tt_passives_bcs
    * - differential phase margin, every OTA and phase (at least 60 deg)
-     - 75.4 deg
-     - 76.2 deg
-     - 76.0 deg
-     - 76.0 deg
+     - 74.8 deg
+     - 75.7 deg
+     - 75.5 deg
+     - 75.7 deg
    * - common-mode phase margin (at least 45 deg)
-     - 96.0 deg
-     - 100.9 deg
-     - 98.0 deg
-     - 99.6 deg
+     - 96.2 deg
+     - 101.6 deg
+     - 98.2 deg
+     - 100.2 deg
    * - gain-boost loop phase margin (at least 60 deg)
      - 68.0 deg
      - 72.6 deg
@@ -63,24 +64,24 @@ Every figure holds the limit of its row in the sign-off configuration.
      - 70.4 deg
    * - OTA DC gain (at least 66 dB)
      - 77.2 dB
-     - 72.2 dB
+     - 72.3 dB
      - 74.9 dB
-     - 75.0 dB
+     - 75.1 dB
    * - folding pole over unity-gain frequency (at least 3)
-     - 5.39
-     - 6.37
-     - 5.81
-     - 6.05
+     - 5.28
+     - 6.17
+     - 5.68
+     - 5.87
    * - input pair gate-source voltage (at most 0.6 V)
      - 0.534 V
      - 0.388 V
      - 0.469 V
-     - 0.469 V
+     - 0.468 V
    * - tail headroom (at least 0.15 V)
-     - 0.435 V
-     - 0.414 V
-     - 0.415 V
-     - 0.417 V
+     - 0.432 V
+     - 0.411 V
+     - 0.413 V
+     - 0.413 V
    * - input switch on-resistance (at most 500 Ohm)
      - 115 Ohm
      - 94 Ohm
@@ -98,29 +99,29 @@ Every figure holds the limit of its row in the sign-off configuration.
      - 1.44 ns, 0
    * - narrowest phase (at least 11.5 ns)
      - 11.97 ns
-     - 11.97 ns
+     - 11.96 ns
      - 11.95 ns
      - 11.99 ns
    * - non-overlap gaps (0.2 to 0.7 ns)
-     - 0.257 to 0.549 ns
-     - 0.239 to 0.507 ns
-     - 0.262 to 0.562 ns
-     - 0.229 to 0.495 ns
+     - 0.233 to 0.554 ns
+     - 0.220 to 0.513 ns
+     - 0.239 to 0.567 ns
+     - 0.200 to 0.495 ns
    * - early lead (0.2 to 0.4 ns)
-     - 0.269 to 0.270 ns
-     - 0.242 ns
-     - 0.274 to 0.275 ns
-     - 0.241 to 0.242 ns
+     - 0.258 to 0.293 ns
+     - 0.230 to 0.263 ns
+     - 0.264 to 0.299 ns
+     - 0.231 to 0.264 ns
    * - trim reach (at least 18 mV), reversed steps (none), steps
      - 18.8 mV, 0, 0.98 to 1.03 LSB
      - 22.9 mV, 0, 0.98 to 1.03 LSB
      - 20.7 mV, 0, 0.98 to 1.03 LSB
      - 20.7 mV, 0, 0.98 to 1.03 LSB
    * - settling to 0.1%, worst integrator (at most 11 ns)
-     - 9.74 ns
-     - 10.19 ns
-     - 10.24 ns
-     - 9.69 ns
+     - 9.58 ns
+     - 10.16 ns
+     - 10.17 ns
+     - 9.56 ns
 
-No block stopped working or missed a row at a crossing, so no row was added. The runs took 1650 CPU
-seconds in all. Mismatch samples were not run at the crossings.
+No block stopped working or missed a row at a crossing, so no row was added. The narrowest margin is the
+gap at tt_passives_bcs, 0.2001 ns. The runs took 2036 CPU seconds in all. Mismatch samples were not run at the crossings.

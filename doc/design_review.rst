@@ -122,9 +122,12 @@ bench was profiled. The cases below come from that reading.
    * - R12
      - THD at slow_cold is -59.8 dB, third-order.
      - blocks thd
-     - Bias references lowered to 0.15 V (attempt 1), then a doubled input sampling gate (attempt 2). The third
-       harmonic that is left comes from the branch switches, not from the output headroom.
-     - THD bench at every corner; doc/failures/thd_slow_cold_headroom.rst. Still listed in signoff/pending.
+     - Bias references lowered to 0.15 V (attempt 1, withdrawn), a doubled input sampling gate (attempt 2),
+       then a top-plate gate of its own, tg_top, with a third of tg's nmos (attempt 3). The third harmonic
+       came from the top-plate gates' channel charge, whose share on the capacitor follows the driven-plate
+       gate's signal-dependent resistance.
+     - THD bench at every corner, met (-63.75 dB at slow_cold on the schematic run of the note);
+       doc/failures/thd_slow_cold_headroom.rst.
    * - R13
      - The 32 codes reach 18.6 mV at slow_cold against 19.2 mV of untrimmed budget plus comparator offset.
      - degrades offset_calibrated
@@ -153,3 +156,12 @@ bench was profiled. The cases below come from that reading.
      - Seeds 1 to 8 at slow_cold and the DAC at plus full scale at fast_hot as make targets on transistors;
        the other variants on the model in the next step.
      - make calibration-seeds and make calibration-dac-full, recorded in doc/records.rst.
+   * - R19
+     - The clock bench loaded every phase with eight tg gates. ph1 drives ten and the CMFB switches of the
+       three OTAs, and with tg_top the early phases drive a third of the nmos gate.
+     - degrades clock_gap and clock_lead
+     - The bench counts each phase's load from the gate widths. The drivers were resized for those loads at
+       about twice the width each load asks, and the timing gates widened for matching. The gap row is met;
+       the lead row misses by 3.1 ps at fast_hot seed 1 and stays listed after three attempts.
+     - clkgen bench, rows clock_gap and clock_lead at every corner with seeds 1 to 3;
+       doc/failures/clkgen_mismatch_window.rst.

@@ -1,12 +1,13 @@
 * switched-capacitor branch of 0.5 pF: the driven plate takes a in phase s and b in phase t,
 * the top plate rests on vcmi in phase s and joins the virtual ground vg in phase t, so each
 * cycle moves C (v(a) - v(b)) into vg. The top-plate switches run on the early phases, which
-* open first (bottom-plate sampling).
+* open first (bottom-plate sampling). They are the smaller tg_top, since the share of their channel
+* charge that stays on the capacitor moves with the driven plate's gate resistance.
 .subckt branch a b vg vcmi s sb se seb t tb te teb vdd vss
 xsa a bot s sb vdd vss tg
 xsb b bot t tb vdd vss tg
-xsr top vcmi se seb vdd vss tg
-xsv top vg te teb vdd vss tg
+xsr top vcmi se seb vdd vss tg_top
+xsv top vg te teb vdd vss tg_top
 
 * five 8 um units, matched to the 16-unit integrating capacitors
 xc1 top bot cap_cmim w=8u l=8u
@@ -27,8 +28,8 @@ cwtop top vss 3f
 xsa1 a bot s sb vdd vss tg
 xsa2 a bot s sb vdd vss tg
 xsb b bot t tb vdd vss tg
-xsr top vcmi se seb vdd vss tg
-xsv top vg te teb vdd vss tg
+xsr top vcmi se seb vdd vss tg_top
+xsv top vg te teb vdd vss tg_top
 
 * five 8 um units, as branch
 xc1 top bot cap_cmim w=8u l=8u

@@ -40,16 +40,6 @@ def image():
     print(f"image_db = {20 * math.log10(tone / alias):.4g}")
 
 
-def kick(time, vout, clock_hz, delay, start, stop):
-    """Largest step of the output away from its held value in the first part of each clock."""
-    largest = 0.0
-    for edge in np.arange(np.ceil(start * clock_hz), np.floor(stop * clock_hz)) / clock_hz:
-        inside = (time >= edge) & (time < edge + delay)
-        held = np.interp(edge + delay, time, vout)
-        largest = max(largest, float(np.max(np.abs(vout[inside] - held))))
-    return largest
-
-
 def response():
     # the differential input amplitude is 0.4 V; 250 kHz is fitted over half a period
     windows = (("250k", 250e3, 3e-6), ("1m", 1e6, 2e-6), ("9m", 9e6, 2e-6))
@@ -63,7 +53,7 @@ def response():
         held[label] = 20 * math.log10(magnitude / 0.4)
         print(f"gain_{label}_db = {gains[label]:.5g}")
         if label == "9m":
-            print(f"kick_mv = {1e3 * kick(time, vout, 40e6, 10e-9, 1e-6, stop):.4g}")
+            print(f"kick_mv = {1e3 * settling.kick(time, vout, 40e6, 10e-9, 1e-6, stop):.4g}")
     print(f"flatness_db = {abs(gains['1m'] - gains['250k']):.4g}")
     print(f"attenuation_db = {gains['250k'] - gains['9m']:.4g}")
     print(f"flatness_held_db = {abs(held['1m'] - held['250k']):.4g}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from dacsmoothingfilter.settling import settle_time, worst
+from dacsmoothingfilter.settling import kick, settle_time, worst
 
 TAU = 10e-9
 T_STEP = 50e-9
@@ -91,3 +91,71 @@ def test_bad_tolerance_raises(tolerance):
 def test_worst_rejects_garbled_values(values):
     with pytest.raises(ValueError):
         worst(values)
+
+
+CLOCK = 40e6
+
+
+def kicked_output(heights, points_per_clock=250, clocks=40, offset=0.0):
+    """A held output that moves by 1 mV in the middle of each clock, as an integrator's output does in
+    its integration phase, with a spike of the given height (cycled over the clocks) that decays within
+    the first 4 ns after every rising edge. offset shifts the samples by a fraction of their spacing."""
+    t = (np.arange(clocks * points_per_clock + 1) + offset) / (points_per_clock * CLOCK)
+    index = np.minimum(np.floor(t * CLOCK + 1e-9).astype(int), clocks - 1)
+    since_edge = t - index / CLOCK
+    held = 0.6 + 1e-3 * (index + (since_edge >= 15e-9))
+    spike = np.array([heights[i % len(heights)] for i in index])
+    v = held + spike * np.where(since_edge < 4e-9, np.exp(-since_edge / 0.5e-9), 0.0)
+    return t, v
+
+
+def test_kick_finds_the_spike_height():
+    t, v = kicked_output([8e-3])
+    assert kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK) == pytest.approx(8e-3, rel=1e-6)
+
+
+def test_kick_of_either_sign():
+    t, v = kicked_output([-8e-3])
+    assert kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK) == pytest.approx(8e-3, rel=1e-6)
+
+
+def test_kick_takes_the_largest_in_either_order():
+    t, v = kicked_output([3e-3, 8e-3])
+    first = kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK)
+    t, v = kicked_output([8e-3, 3e-3])
+    second = kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK)
+    assert first == pytest.approx(8e-3, rel=1e-6)
+    assert second == pytest.approx(8e-3, rel=1e-6)
+
+
+def test_kick_of_a_quiet_staircase_is_zero():
+    t, v = kicked_output([0.0])
+    assert kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("delay, start, stop", [
+    (30e-9, 2 / CLOCK, 30 / CLOCK),       # longer than a clock
+    (10e-9, 30 / CLOCK, 2 / CLOCK),       # stop before start
+    (10e-9, 2 / CLOCK, 60 / CLOCK),       # past the end of the waveform
+    (10e-9, 2 / CLOCK, 2.5 / CLOCK),      # less than a clock
+])
+def test_kick_refuses_a_bad_window(delay, start, stop):
+    t, v = kicked_output([8e-3])
+    with pytest.raises(ValueError):
+        kick(t, v, CLOCK, delay, start, stop)
+
+
+def test_kick_refuses_a_garbled_waveform():
+    t, v = kicked_output([8e-3])
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK)
+    with pytest.raises(ValueError):
+        kick([], [], CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK)
+
+
+def test_kick_refuses_clocks_without_samples():
+    # two samples a clock, at 11.25 ns and 23.75 ns, none in the first 10 ns
+    t, v = kicked_output([8e-3], points_per_clock=2, clocks=200, offset=0.9)
+    with pytest.raises(ValueError, match="no sample"):
+        kick(t, v, CLOCK, 10e-9, 2 / CLOCK, 30 / CLOCK)

@@ -32,6 +32,87 @@ almost the whole 0.2 to 0.7 ns window (``signoff sim signoff/dacsmoothingfilter.
      - 0.192 to 0.695 ns
 
 A longer lead line lifts the early lead but takes the same time out of the gap that follows the late
-phase, and a longer guard line gives it back only by widening the slow_cold gap past 0.7 ns. The
-generator is kept as drawn and the early-lead row stays listed. Its spread over corners, not the mean,
-is what a fix must shrink.
+phase, and a longer guard line gives it back only by widening the slow_cold gap past 0.7 ns. After
+attempts 1 and 2 the generator was kept as drawn. Its spread over corners, not the mean, is what a fix
+must shrink.
+
+Attempt 3: matching, the filter's true loads and drivers
+--------------------------------------------------------
+
+Each row is ``signoff sim signoff/dacsmoothingfilter.toml clkgen --corner tt,fast_hot,slow_cold`` (nominal
+and mismatch samples 1 to 3) on the schematic; the first two rows ran at fast_hot and slow_cold only. The
+lead and gap columns give the smallest and largest value over all corners and samples.
+
+The gap of a transition is the time from the later-opening phase group to the next one, so the largest
+gap is the smallest one plus the lead of the same transition. The window of 0.2 ns to 0.7 ns for the gaps
+and 0.2 ns to 0.4 ns for the lead is a ratio of 1.75 for their sum and 2.0 for the lead, between fast_hot
+and slow_cold, and the generator's delays spread by about 1.5 between the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Filter load in the bench
+     - Lead
+     - Gaps
+   * - as drawn, lines 15 um and 30.5 um
+     - eight tg gates on every phase
+     - 0.1945 to 0.3663 ns
+     - 0.202 to 0.694 ns
+   * - timing-path logic (enable gates, request pair, line drivers, sense inverters, early and late gates,
+       first driver stage) at twice the width, for matching
+     - eight tg gates on every phase
+     - 0.2318 to 0.3826 ns
+     - 0.2419 to 0.7788 ns
+   * - the same with lines of 12.8 um and 25.5 um
+     - eight tg gates on every phase
+     - 0.2036 to 0.3444 ns
+     - 0.2033 to 0.6907 ns
+   * - the same generator, loads counted from the gate widths with tg_top on the early phases
+       (thd_slow_cold_headroom.rst, attempt 3)
+     - ph1 0.62 / 1.24 pF, ph2 0.51 / 1.0 pF, early phases 0.15 / 0.95 pF
+     - 0.2109 to 0.4285 ns
+     - 0.1602 to 0.7024 ns
+   * - drivers and pre-drivers in proportion to their loads
+     - as above
+     - 0.1833 to 0.3856 ns
+     - 0.1853 to 0.6941 ns
+   * - early nmos-rail drivers at half that
+     - as above
+     - 0.1357 to 0.3194 ns
+     - 0.1996 to 0.7144 ns
+   * - late nmos-rail drivers at three times the old width
+     - as above
+     - 0.2193 to 0.4167 ns
+     - 0.1587 to 0.716 ns
+   * - every driver at twice its proportion
+     - as above
+     - 0.2031 to 0.4124 ns
+     - 0.1778 to 0.6784 ns
+   * - the same, lines of 11.6 um and 26.2 um
+     - as above
+     - 0.1873 to 0.3911 ns
+     - 0.2036 to 0.6905 ns
+   * - phase 2 drivers sized as phase 1, phase 2 lead line 12.6 um; widths on a 0.05 um grid (as built)
+     - as above
+     - 0.1969 to 0.3913 ns
+     - 0.2021 to 0.6911 ns
+
+The wider timing gates narrowed the mismatch spread of the lead at fast_hot from 27 ps to 20 ps, and with
+the bench's old load estimate both rows were met. That estimate put eight tg gates on every phase. In fact
+ph1 drives ten (the input branch samples through two) and the CMFB switches, and since attempt 3 of the
+THD note the early phases drive tg_top gates whose nmos is a third of tg's. The bench now counts the loads
+from the gate widths, at the 56 fF of a tg's 24 um nmos.
+
+The bench keeps its copies with 200 fF on every output beside the copies with the filter's loads. In the
+first, the late and early rails carry equal loads; in the second the late nmos rail carries four times
+the early one. The lead of a copy is the late rail's fall less the early rail's, so the filter copies lead
+the light ones by an amount that stronger drivers shrink but cannot remove: 40 ps at fast_hot with the
+old drivers, 20 to 25 ps with every driver at twice its load's share. That difference and the 20 ps of
+mismatch spread at fast_hot fill the lead window once the corner spread is applied: the light copies set
+the smallest lead at fast_hot and the filter copies the largest at slow_cold.
+
+The generator as built meets the gap row (0.2021 ns to 0.6911 ns), misses the lead row by 3.1 ps at
+fast_hot seed 1, a light-load copy, and stays listed in signoff/pending with its three attempts. A fix
+needs a lead that does not depend on the output loads, for instance a late phase that falls a line delay
+after the early rail itself has fallen, with the early rail's driver inside that path.

@@ -99,5 +99,74 @@ which halves the on-resistance that sets the tracking lag. By then the whole-fil
 drawn ota from its extraction. On that circuit slow_cold gives -59.25 dB without attempt 2 and
 -59.83 dB with it (``signoff sim signoff/dacsmoothingfilter.toml thd --corner slow_cold``, extracted ota
 and cint), so the extracted wiring costs about 0.8 dB and attempt 2 wins back 0.6 dB. The row is
-missed by 0.17 dB with attempt 1 and by 0.61 dB without it, and stays listed in signoff/pending. The next attempt is on the gates themselves:
-smaller top-plate gates with dummy halves that take back their channel charge.
+missed by 0.17 dB with attempt 1 and by 0.61 dB without it. The next attempt was on the gates themselves.
+
+Attempt 3: smaller top-plate gates
+----------------------------------
+
+Each run below is ``signoff sim signoff/dacsmoothingfilter.toml thd --corner slow_cold`` (extracted ota and
+cint) on a scratch copy of commit 0f99548 with one change to netlist/branch.spice or netlist/filter.spice.
+Ideal switches (ngspice ``sw`` elements of fixed on-resistance) stood in for gates in the diagnosis only;
+none is in the product. The unchanged circuit gave -59.39 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, every branch unless named
+     - THD slow_cold
+   * - top-plate gates ideal, 150 Ohm
+     - -63.34 dB
+   * - driven-plate (bottom) gates ideal, 150 Ohm
+     - -72.47 dB
+   * - driven-plate gates ideal, 600 Ohm
+     - -71.70 dB
+   * - driven-plate gates of phase t only ideal
+     - -61.31 dB
+   * - driven-plate gates of phase s only ideal (input branch included)
+     - -62.75 dB
+   * - the input branch's two sampling gates only ideal
+     - -60.73 dB
+   * - the input isolation gates (tg_in) ideal
+     - -61.30 dB
+   * - every branch gate and tg_in ideal
+     - -80.51 dB
+   * - driven-plate gates without junction areas
+     - -59.39 dB
+   * - driven-plate gates at half width
+     - -58.42 dB
+   * - driven-plate gates at twice the width
+     - -59.88 dB
+   * - top-plate gates nmos 12 um, pmos 56 um
+     - -62.09 dB
+   * - top-plate gates nmos 12 um, pmos 28 um
+     - -61.91 dB
+   * - top-plate gates nmos 12 um, pmos 28 um, driven-plate gates at twice the width
+     - -62.61 dB
+   * - top-plate gates nmos 24 um, pmos 112 um
+     - -60.25 dB
+   * - top-plate gates nmos 12 um, pmos 112 um
+     - -62.52 dB
+   * - top-plate gates nmos 6 um, pmos 28 um
+     - -62.61 dB
+   * - top-plate gates nmos 8 um, pmos 56 um
+     - -62.66 dB
+
+A linear 600 Ohm driven-plate switch is as good as a 150 Ohm one, and the junctions do not matter, so
+neither the size of the on-resistance nor the junction capacitance is the cause. What matters is how the
+on-resistance moves with the signal, together with the top-plate gate's channel charge. The top plate
+opens first, and its channel charge splits between vcmi (or the virtual ground) and the capacitor, whose
+driven plate still leads through a transmission gate to the signal. That gate runs from 45 Ohm near the
+rails to 582 Ohm at mid-supply at slow_cold, an even function about the common mode, so the share that
+stays on the capacitor carries a third harmonic in the differential signal. Halving the driven-plate
+gates makes it worse and doubling them helps a little; cutting the top-plate nmos helps most. The top-plate
+pmos never conducts at vcmi (VDD/4), but its overlap takes back the nmos's clock feedthrough: doubling
+it with the nmos unchanged gained 0.9 dB.
+
+The product now has a top-plate gate of its own, cells/tg_top.spice: nmos 8 um, pmos 56 um, on both
+top-plate switches of every branch. Each early phase then drives 0.15 pF of nmos gate in place of
+0.45 pF, and the clock generator was resized for the loads (doc/failures/clkgen_mismatch_window.rst,
+attempt 3). With that generator, THD is -72.02 dB at tt, -63.75 dB at slow_cold and -73.34 dB at
+fast_hot, the row met with 3.75 dB to spare (``signoff sim signoff/dacsmoothingfilter.toml thd --corner
+CORNER``, extracted ota and cint). Settling at slow_cold with the 8 um gate was 10.22 ns against 11 ns,
+since vcmi leaves the nmos 0.6 V of overdrive. The attempt 2 gate stays: the input branch's sampling
+gates still count (-60.73 dB when they alone are ideal).

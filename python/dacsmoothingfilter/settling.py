@@ -58,3 +58,28 @@ def worst(values):
     if not np.all(np.isfinite(array)):
         raise ValueError("values must be finite")
     return float(np.max(array))
+
+
+def kick(t, v, clock_hz, delay, start, stop):
+    """Largest excursion of v from its value delay after each clock edge, over the first delay of
+    every clock from start to stop: the step that a plate switching onto the output gives it."""
+    times, values = checked_waveform(t, v)
+    clock_hz = checked_number(clock_hz, "clock_hz", positive=True)
+    delay = checked_number(delay, "delay", positive=True)
+    start = checked_number(start, "start")
+    stop = checked_number(stop, "stop")
+    if delay >= 1.0 / clock_hz:
+        raise ValueError("delay must be shorter than a clock period")
+    if start < times[0] or stop > times[-1] or stop - start < 1.0 / clock_hz:
+        raise ValueError("start and stop must hold at least one clock of the waveform")
+    edges = np.arange(np.ceil(start * clock_hz), np.floor(stop * clock_hz)) / clock_hz
+    if edges.size == 0:
+        raise ValueError("no clock edge between start and stop")
+    largest = 0.0
+    for edge in edges:
+        inside = (times >= edge) & (times < edge + delay)
+        if not np.any(inside):
+            raise ValueError(f"no sample in the first {delay} s after the edge at {edge} s")
+        held = np.interp(edge + delay, times, values)
+        largest = max(largest, float(np.max(np.abs(values[inside] - held))))
+    return largest

@@ -5,7 +5,7 @@ The sign-off corners pair slow devices with cold and low supply and fast devices
 supply. The specification's ranges also allow the other pairings, and the passives vary apart from the
 transistors. The shortest bench of every block was run once at four crossings with nominal devices, by
 ``make crossings`` (crossings/crossings.toml, the sign-off's cells, options and benches, with the drawn
-ota and cint extracted) at commit COMMIT, with tg_top on the top plates and the resized clock generator (the earlier
+ota and cint extracted) at commit 8600d2a, with tg_top on the top plates and the resized clock generator (the earlier
 table, at commit 70f4bf3, is in the history of this file).
 
 .. list-table::

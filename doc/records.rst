@@ -1,17 +1,18 @@
 Calibration records
 ===================
 
-Two transistor runs of the whole IP with its logic are too long for CI and are kept as make targets. The
-seeds ran once at commit 70f4bf3 and the DAC at full scale at commit 1558ffb, whose circuits and benches
-equal those of 736443f, with the drawn ota and cint extracted and every other cell from its schematic. A seed of these runs is the same draw as that seed of the sign-off's
+Two transistor runs of the whole IP with its logic are too long for CI and are kept as make targets. Both
+ran at commit 8600d2a (tg_top on the top plates and the resized clock generator), with the drawn ota and
+cint extracted and every other cell from its schematic; the tables of the earlier circuits, at commits
+70f4bf3 and 1558ffb, are in the history of this file. A seed of these runs is the same draw as that seed of the sign-off's
 calibration row at the same corner, since both run the same netlist.
 
 Seeds 1 to 8 at slow_cold
 -------------------------
 
 ``make calibration-seeds`` runs the calibration bench at slow_cold, where the trim reach is smallest,
-on mismatch seeds 1 to 8 (seeds 1 to 3 are also the sign-off's own). It took 4494 CPU seconds, about
-9.4 CPU minutes a run.
+on mismatch seeds 1 to 8 (seeds 1 to 3 are also the sign-off's own). It took 6218 CPU seconds, about
+13 CPU minutes a run, with the other record sharing the 8 cores for its first 15 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -23,55 +24,55 @@ on mismatch seeds 1 to 8 (seeds 1 to 3 are also the sign-off's own). It took 449
      - Offset 0.5 us later
      - Done after enable
    * - 1
-     - 1.703 mV
+     - 1.450 mV
      - 15
-     - 0.675 mV
-     - 0.673 mV
+     - 0.486 mV
+     - 0.481 mV
      - 7.725 us
    * - 2
-     - 1.180 mV
+     - 1.148 mV
      - 14
-     - 1.607 mV
-     - 1.614 mV
+     - 1.510 mV
+     - 1.515 mV
      - 7.725 us
    * - 3
-     - 0.535 mV
+     - 0.331 mV
      - 16
-     - 0.588 mV
-     - 0.589 mV
+     - 0.385 mV
+     - 0.387 mV
      - 7.725 us
    * - 4
-     - 2.061 mV
+     - 2.064 mV
      - 13
-     - 1.971 mV
-     - 1.964 mV
+     - 1.770 mV
+     - 1.763 mV
      - 7.725 us
    * - 5
-     - 0.261 mV
+     - 0.290 mV
      - 15
-     - 0.933 mV
-     - 0.931 mV
+     - 0.840 mV
+     - 0.841 mV
      - 7.725 us
    * - 6
-     - 1.669 mV
+     - 1.441 mV
      - 14
-     - 1.234 mV
-     - 1.226 mV
+     - 1.301 mV
+     - 1.295 mV
      - 7.725 us
    * - 7
-     - 1.487 mV
-     - 14
-     - 1.177 mV
-     - 1.174 mV
+     - 1.164 mV
+     - 15
+     - 0.033 mV
+     - 0.038 mV
      - 7.725 us
    * - 8
-     - 0.696 mV
+     - 0.573 mV
      - 16
-     - 0.717 mV
-     - 0.718 mV
+     - 0.599 mV
+     - 0.602 mV
      - 7.725 us
 
-Every seed is within the 3 mV limit. The largest untrimmed offset of these seeds is 2.1 mV, so the
+Every seed is within the 3 mV limit. The largest untrimmed offset of these seeds is 2.06 mV, so the
 searches stay within three codes of mid-scale and the outer codes are not exercised here. They are
 covered by the trim transfer rows at every corner.
 

@@ -165,3 +165,9 @@ bench was profiled. The cases below come from that reading.
        the lead row misses by 3.1 ps at fast_hot seed 1 and stays listed after three attempts.
      - clkgen bench, rows clock_gap and clock_lead at every corner with seeds 1 to 3;
        doc/failures/clkgen_mismatch_window.rst.
+   * - R20
+     - After the top-plate and clock changes the OTA outputs settled 17 to 22 mV above VDD/2 at slow_cold, and
+       the startup row failed at 1.3 us.
+     - blocks startup and the CMFB fault
+     - vcmo 1.1% of VDD below VDD/2 (doc/failures/startup_common_mode_after_tg_top.rst).
+     - Startup bench at every corner; the cmfb_refresh_phase fault.

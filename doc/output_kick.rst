@@ -17,21 +17,21 @@ about 1.4 mV amplitude).
      - Flatness, held samples
      - Kick
    * - tt
-     - 43.46 dB
-     - 39.61 dB
+     - 43.49 dB
+     - 39.58 dB
      - 0.003 dB
-     - 10.6 mV
+     - 10.0 mV
    * - slow_cold
-     - 43.42 dB
-     - 39.66 dB
-     - 0.011 dB
-     - 8.5 mV
+     - 43.44 dB
+     - 39.63 dB
+     - 0.015 dB
+     - 8.3 mV
    * - fast_hot
      - 43.60 dB
      - 39.59 dB
-     - 0.004 dB
-     - 10.6 mV
+     - 0.005 dB
+     - 10.0 mV
 
-The figures come from ``signoff run`` at commit 736443f (.ci/run on a fresh clone), with the drawn ota
+The figures come from ``signoff run`` at commit 5626f0a (.ci/run on a fresh clone), with the drawn ota
 and cint extracted. The held samples agree with the charge equations' 39.4 dB, so the 4 dB between the
 two readings is the kick, which the real-number model must carry to meet its agreement row.

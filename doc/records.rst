@@ -81,7 +81,7 @@ DAC at plus full scale at fast_hot
 
 ``make calibration-dac-full`` holds the DAC at plus full scale (0.8 V differential behind the 1 kOhm
 resistors) through the calibration at fast_hot, where the open input switches leak most, on seeds 1 and
-2. It took 1160 CPU seconds. The bench's offset figures do not apply here: once done has risen the input
+2. It took 1715 CPU seconds, with the other record sharing the machine. The bench's offset figures do not apply here: once done has risen the input
 is connected again and the output carries the DAC's 0.4 V, which the bench reads as 15 mV at done
 (still rising) and 411 mV later, so the make target ends with the offset row missed. What the record
 shows is the calibration itself.
@@ -92,20 +92,20 @@ shows is the calibration itself.
    * - Seed
      - Untrimmed offset, DAC at plus full scale
      - Final code, DAC at plus full scale
-     - Untrimmed offset, DAC at mid code (signoff run at 736443f)
-     - Final code, DAC at mid code (signoff run at 736443f)
+     - Untrimmed offset, DAC at mid code (signoff run at 5626f0a)
+     - Final code, DAC at mid code (signoff run at 5626f0a)
    * - 1
-     - 1.367 mV
+     - 0.938 mV
      - 15
-     - 1.367 mV
+     - 0.935 mV
      - 15
    * - 2
-     - 1.733 mV
+     - 1.677 mV
      - 15
-     - 1.733 mV
+     - 1.676 mV
      - 15
 
-The untrimmed offsets agree to the microvolt and the codes are the same, so with the input isolated a
-DAC at full scale leaves no trace in the calibration at fast_hot. Seeds 1 to 3 at slow_cold of
-``signoff run`` at commit 736443f (.ci/run on a fresh clone) also equal seeds 1 to 3 above, to every
-printed digit.
+The untrimmed offsets agree within 3 uV and the codes are the same, so with the input isolated a DAC at
+full scale leaves no trace in the calibration at fast_hot. The mid-code runs are of commit 5626f0a, whose
+vcmo sits 1.1% of VDD lower than in the records' commit 8600d2a, so the comparison spans that change too;
+the offsets still agree within 3 uV.

@@ -198,3 +198,33 @@ runs on 8 cores, so it is close to the run's CPU time.
 
 The planted CMFB fault reran the startup row at every corner in 201 s. In the drawn core's run the
 integrator bench took 173 s for both corners.
+
+After the top-plate and clock changes
+-------------------------------------
+
+``.ci/run`` on a fresh clone of commit 5626f0a (tg_top on the top plates, the clock generator resized for
+the filter's loads, vcmo lowered), with an empty HOME on an otherwise idle machine, took 15658 CPU seconds
+and 2333 s of wall time for everything, both configurations included: 261 CPU minutes and 39 minutes. The
+CPU time is over the budget of 250 minutes; the wall time is within 40.
+
+The image bench at tt, each run once with ``signoff sim signoff/dacsmoothingfilter.toml image --corner tt``
+on 8 cores shared by six runs, took these user times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - CPU
+   * - commit 0f99548 (tg top plates, old clock generator)
+     - 173 s
+   * - commit b3694ea (tg_top, resized clock generator)
+     - 223 s
+   * - tg_top with the old clock generator
+     - 182 s
+   * - tg top plates with the resized clock generator
+     - 219 s
+
+The resized generator costs most of the difference: its drivers, at about twice the width each load
+asks, give phase edges about twice as steep, and the simulator takes more time points at each edge. The
+calibration runs of ``make calibration-seeds`` took about 13 CPU minutes each against 9.4 before, partly
+while another record shared the machine. Bringing the sign-off back within 250 CPU minutes is open.

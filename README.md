@@ -27,56 +27,58 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit 736443f, run by `.ci/run` on a fresh clone with an empty
+Every figure below comes from `signoff run` at commit 5626f0a, run by `.ci/run` on a fresh clone with an empty
 HOME, unless the row names another run. The ota and cint are simulated from their drawn layouts (Magic's
 capacitance extraction, with the fingers of each device merged), every other cell from its schematic with
 estimated junction and wire loads. Nominal devices, except where a row names mismatch seeds.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.5 dB | 61.9 dB | image |
-| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.032 dB | 0.048 dB | response |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.7 dB | 62.2 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.030 dB | 0.049 dB | response |
 | attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.5 dB | 43.4 dB | 43.6 dB | response |
 | attenuation at 9 MHz, held samples 10 ns into each clock (reported) | none | 39.6 dB | 39.7 dB | 39.6 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -66.7 dB | -59.4 dB (missed) | -72.9 dB | thd |
-| supply power | at most 6 mW at tt | 5.50 mW | | | response |
-| settling to 0.1%, worst integrator | at most 11 ns | 9.97 ns | 10.26 ns | 9.88 ns | settling |
-| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.26 ns | 9.88 ns | integrator |
-| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.73 us | 0.93 us | 0.65 us | startup |
-| phase margin, differential, every OTA in both phases | at least 60 deg | 76.1 deg | 74.2 deg | 75.6 deg | stability |
-| phase margin, common mode | at least 45 deg | 98.9 deg | 92.4 deg | 99.6 deg | stability |
-| phase margin, every gain-boost loop | at least 60 deg | 70.0 deg | 70.0 deg | 70.5 deg | stability |
-| OTA DC gain | at least 66 dB | 75.0 dB | 72.7 dB | 76.3 dB | stability |
-| folding pole over unity-gain frequency | at least 3 | 5.91 | 5.33 | 6.37 | stability |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -72.3 dB | -63.8 dB | -74.0 dB | thd |
+| supply power | at most 6 mW at tt | 5.57 mW | | | response |
+| settling to 0.1%, worst integrator | at most 11 ns | 9.87 ns | 10.21 ns | 9.83 ns | settling |
+| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.21 ns | 9.83 ns | integrator |
+| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.83 us | 0.58 us | startup |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 75.6 deg | 73.7 deg | 75.4 deg | stability |
+| phase margin, common mode | at least 45 deg | 99.3 deg | 93.3 deg | 100.2 deg | stability |
+| phase margin, every gain-boost loop | at least 60 deg | 70.1 deg | 70.1 deg | 70.6 deg | stability |
+| OTA DC gain | at least 66 dB | 75.1 dB | 72.8 dB | 76.3 dB | stability |
+| folding pole over unity-gain frequency | at least 3 | 5.78 | 5.37 | 6.16 | stability |
 | input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
 | input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
 | branch switch on-resistance, 0.2 V to 0.9 V | at most 600 Ohm | 147 Ohm | 582 Ohm | 80 Ohm | switch |
-| phase widths | at least 11.5 ns | 11.97 ns | 11.80 ns | 12.04 ns | clkgen |
-| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.230 to 0.540 ns | 0.286 to 0.694 ns | 0.202 to 0.454 ns | clkgen |
-| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.238 to 0.275 ns | 0.306 to 0.366 ns | 0.1945 ns (missed, seed 3) | clkgen |
+| phase widths | at least 11.5 ns | 11.97 ns | 11.83 ns | 12.03 ns | clkgen |
+| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.209 to 0.539 ns | 0.246 to 0.691 ns | 0.202 to 0.469 ns | clkgen |
+| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.242 to 0.290 ns | 0.321 to 0.391 ns | 0.1969 ns (missed, seed 1) | clkgen |
 | comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
 | comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.51 to 0.67 mV over the three corners, the largest at fast_hot | | | comparator |
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
 | trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.19 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
-| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.05 to 1.05 mV | 0.59 to 1.61 mV | 0.02 to 0.25 mV | calibration |
-| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 1.01 to 1.49 mV | 0.53 to 1.70 mV | 1.37 to 1.73 mV | calibration |
+| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.02 to 0.74 mV | 0.38 to 1.52 mV | 0.08 to 0.56 mV | calibration |
+| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 0.69 to 1.40 mV | 0.33 to 1.44 mV | 0.93 to 1.68 mV | calibration |
 | calibration done after enable | at most 10 us | 7.73 us | 7.73 us | 7.73 us | calibration |
-| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 239 uVrms | 209 uVrms | 363 uVrms | noise |
+| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 232 uVrms | 208 uVrms | 316 uVrms | noise |
 
-The gap and lead at slow_cold and fast_hot with seeds come from `signoff sim signoff/dacsmoothingfilter.toml clkgen
---corner slow_cold,fast_hot` at commit 02859de, which gave those rows their samples at every corner (same circuits as 736443f). The power at fast_hot is not judged,
-since the specification sets the power limit at tt only.
+The comparator rows come from the same run; the comparator is unchanged since commit 736443f. The power at fast_hot is
+not judged, since the specification sets the power limit at tt only.
 
-THD at slow_cold misses its limit by 0.6 dB and the early lead of seed 3 at fast_hot misses by 5.5 ps. Both are
-listed in `signoff/pending`, with their attempts in doc/failures/. The noise estimate is pessimistic
+THD is met at every corner since the top plates have a gate of their own, tg_top, with a third of tg's nmos
+(doc/failures/thd_slow_cold_headroom.rst, attempt 3). The early lead of seed 1 at fast_hot misses by 3.1 ps in
+a bench copy with 200 fF on every output, and stays listed in `signoff/pending` after three attempts
+(doc/failures/clkgen_mismatch_window.rst). The noise estimate is pessimistic
 (doc/noise.rst) and the stretch row gates nothing. The drawn core, signoff/dacsmoothingfilter_core.toml, ended
 SIGNOFF PASS in the same clone: DRC clean, LVS matched (ota 61 devices, cint 32), the settling row met and the
 planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 
-The whole `.ci/run` on a fresh clone of commit fdad2fa (empty HOME, machine otherwise idle), with both
-configurations, took 176 CPU minutes and 26 minutes of wall time on 8 cores, against 250 and 40. It ended SIGNOFF
-OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core, and its figures equal
-those above (doc/simulation_time.rst). Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
+The whole `.ci/run` on a fresh clone of commit 5626f0a (empty HOME, machine otherwise idle), with both
+configurations, took 261 CPU minutes and 39 minutes of wall time on 8 cores. That is over the budget of 250 CPU
+minutes and within the 40 minutes: the clock generator, resized for the filter's true loads, gives sharper phase
+edges, and a filter transient now takes about 29% longer (doc/simulation_time.rst). It ended SIGNOFF OPEN for the
+filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
 scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
 doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
 datasheet are not built yet.

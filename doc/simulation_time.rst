@@ -6,8 +6,9 @@ transistors and the number of time points. The sign-off must fit 250 CPU minutes
 cores with the drawn core. Three measures hold it there.
 
 * The filter transients (calibration, response, thd, image, settling, startup and the drawn core's
-  integrator bench) set reltol to 1e-3 in the deck, against 1e-4 in the configuration. This was taken
-  only where every figure moved by less than a tenth of its margin at tt, as the table below shows.
+  integrator bench) set reltol to 1e-3 in the deck, against 1e-4 in the configuration, and all of them
+  but thd also set chgtol to 1e-13, against the default 1e-14. Each was taken only where every figure
+  moved by less than a tenth of its margin at tt, as the tables below show.
 * The drawn ota is simulated from Magic's extraction with the fingers of each device merged into one
   device, as the schematic writes it (doc/failures/extracted_fingers.rst). With one device a finger the
   image bench took 1704 CPU seconds at tt instead of 145.
@@ -228,3 +229,170 @@ The resized generator costs most of the difference: its drivers, at about twice 
 asks, give phase edges about twice as steep, and the simulator takes more time points at each edge. The
 calibration runs of ``make calibration-seeds`` took about 13 CPU minutes each against 9.4 before, partly
 while another record shared the machine. Bringing the sign-off back within 250 CPU minutes is open.
+
+The charge floor
+----------------
+
+Counting the time points of the image deck at tt over its first microsecond shows where the steps go. At
+reltol 1e-3 it took 7170 accepted and 2372 rejected time points. The time-step control holds the
+truncation error of every charge to reltol times the larger of the charge and chgtol, and the gate charges
+of small devices, in the clock generator's logic above all, sit below the default chgtol of 1e-14 C. With
+chgtol at 1e-13 the same microsecond took 4111 accepted and 991 rejected points and 39% less CPU time. The
+charge error this allows per step, 1e-16 C, is 0.2 uV on one 480 fF branch capacitor. The other settings
+tried on the same microsecond: trtol 15 saved 27%; vntol 1e-5 and abstol 1e-10 saved nothing; chgtol 3e-13
+and 1e-12 saved more, but were not taken, since 1e-13 was enough for the budget.
+
+Each bench below ran once at tt with ``signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt``
+(the integrator bench with signoff/dacsmoothingfilter_core.toml), on the netlists of commit 4499b01 with
+ota and cint extracted, in three copies: the configuration's reltol 1e-4 (the deck's options line taken
+out), the deck's reltol 1e-3, and reltol 1e-3 with chgtol 1e-13. Calibration ran with ``--samples 2``. CPU
+time is the user time of the whole command, with 3 to 9 such runs sharing the 8 cores at once; it was not
+measured on an idle machine, so the columns compare settings better than they give absolute times. The tenth
+of the margin is taken from the 1e-4 figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - reltol 1e-4
+     - reltol 1e-3
+     - 1e-3, chgtol 1e-13
+     - Tenth of the margin
+     - CPU 1e-4
+     - CPU 1e-3
+     - CPU chgtol 1e-13
+   * - calibration
+     - offset_mv, seed 1, at done and 0.5 us later
+     - 0.0393, 0.0356 mV
+     - 0.0373, 0.0337 mV
+     - 0.0490, 0.0421 mV
+     - 0.08 mV
+     - 3306 s
+     - 1614 s
+     - 921 s
+   * - calibration
+     - offset_mv, seed 2, at done and 0.5 us later
+     - 0.0162, 0.0164 mV
+     - 0.0160, 0.0160 mV
+     - 0.0220, 0.0189 mV
+     - 0.08 mV
+     -
+     -
+     -
+   * - calibration
+     - final code, seeds 1 and 2
+     - 15, 15
+     - 15, 15
+     - 15, 15
+     - the same codes
+     -
+     -
+     -
+   * - calibration
+     - untrimmed_mv, seeds 1 and 2 (reported)
+     - 1.155, 1.394 mV
+     - 1.153, 1.396 mV
+     - 1.167, 1.391 mV
+     - no limit
+     -
+     -
+     -
+   * - response
+     - flatness_db
+     - 0.04707 dB
+     - 0.04613 dB
+     - 0.04548 dB
+     - 0.045 dB
+     - 1205 s
+     - 624 s
+     - 323 s
+   * - response
+     - attenuation_db
+     - 43.57 dB
+     - 43.49 dB
+     - 43.43 dB
+     - 1.36 dB
+     -
+     -
+     -
+   * - response
+     - power_mw
+     - 5.5653 mW
+     - 5.5655 mW
+     - 5.5649 mW
+     - 0.043 mW
+     -
+     -
+     -
+   * - response
+     - kick_mv (reported)
+     - 10.01 mV
+     - 9.99 mV
+     - 9.96 mV
+     - no limit
+     -
+     -
+     -
+   * - image
+     - image_db
+     - 61.89 dB
+     - 61.81 dB
+     - 61.48 dB
+     - 3.19 dB
+     - 462 s
+     - 195 s
+     - 131 s
+   * - settling
+     - settle_ns, largest
+     - 9.843 ns
+     - 9.869 ns
+     - 9.889 ns
+     - 0.116 ns
+     - 363 s
+     - 198 s
+     - 151 s
+   * - integrator (drawn core)
+     - settle_ns, largest
+     - 9.843 ns
+     - 9.869 ns
+     - 9.889 ns
+     - 0.116 ns
+     - 376 s
+     - 215 s
+     - 144 s
+   * - startup
+     - settle_us, largest
+     - 0.7001 us
+     - 0.7001 us
+     - 0.7001 us
+     - 0.030 us
+     - 534 s
+     - 236 s
+     - 155 s
+   * - startup
+     - final_error_mv, largest (inside the 20 mV band)
+     - 4.96 mV
+     - 4.49 mV
+     - 3.93 mV
+     - 1.5 mV
+     -
+     -
+     -
+   * - thd
+     - thd_db
+     - -72.96 dB
+     - -72.3 dB (CI run of 5626f0a)
+     - -70.73 dB
+     - 1.30 dB
+     - 627 s
+     -
+     - 195 s
+
+Every figure of calibration, response, image, settling, integrator and startup moves by less than a tenth
+of its margin, so those decks take chgtol 1e-13. thd moves by 2.23 dB, more than its tenth of 1.30 dB, and
+keeps the default chgtol with reltol 1e-3. The thd figure at reltol 1e-3 in the table is from the CI run of
+commit 5626f0a, whose netlists are the same; thd was not rerun at 1e-3 here.
+
+``signoff sim`` at tt alone took the calibrated offsets of 0.02 to 0.05 mV for a figure printed in another
+unit and did not judge the row; the calibration bench now declares offset_mv as printed in mV.

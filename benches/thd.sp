@@ -17,7 +17,7 @@ xh clk ibias outp outn vdd 0 harness
 xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
 
 * looser than the configuration's 1e-4; the figures move by under a tenth of their margins at tt.
-* chgtol keeps its default here: at 1e-13, as in the other filter benches, thd moved by 2.2 dB at tt,
+* chgtol keeps its default here: at 5e-14, as in the other filter benches, thd moved by 2.9 dB at tt,
 * more than a tenth of its margin
 .options reltol=1e-3
 

@@ -171,3 +171,11 @@ bench was profiled. The cases below come from that reading.
      - blocks startup and the CMFB fault
      - vcmo 1.1% of VDD below VDD/2 (doc/failures/startup_common_mode_after_tg_top.rst).
      - Startup bench at every corner; the cmfb_refresh_phase fault.
+   * - R21
+     - With the clock generator resized for the filter's loads the sign-off took 261 CPU minutes against
+       250: its sharper phase edges cost time points in every filter transient.
+     - blocks CI
+     - The filter transients other than thd set chgtol 5e-14, where each figure at tt moves by less than a
+       tenth of its margin; 1e-13 skipped a clock edge and stopped a run (doc/failures/chgtol_clock_edge.rst).
+     - doc/simulation_time.rst, with the three settings of every changed bench; the README states the
+       sign-off's CPU and wall time with its run.

@@ -7,7 +7,7 @@ cores with the drawn core. Three measures hold it there.
 
 * The filter transients (calibration, response, thd, image, settling, startup and the drawn core's
   integrator bench) set reltol to 1e-3 in the deck, against 1e-4 in the configuration, and all of them
-  but thd also set chgtol to 1e-13, against the default 1e-14. Each was taken only where every figure
+  but thd also set chgtol to 5e-14, against the default 1e-14. Each was taken only where every figure
   moved by less than a tenth of its margin at tt, as the tables below show.
 * The drawn ota is simulated from Magic's extraction with the fingers of each device merged into one
   device, as the schematic writes it (doc/failures/extracted_fingers.rst). With one device a finger the
@@ -237,18 +237,22 @@ Counting the time points of the image deck at tt over its first microsecond show
 reltol 1e-3 it took 7170 accepted and 2372 rejected time points. The time-step control holds the
 truncation error of every charge to reltol times the larger of the charge and chgtol, and the gate charges
 of small devices, in the clock generator's logic above all, sit below the default chgtol of 1e-14 C. With
-chgtol at 1e-13 the same microsecond took 4111 accepted and 991 rejected points and 39% less CPU time. The
-charge error this allows per step, 1e-16 C, is 0.2 uV on one 480 fF branch capacitor. The other settings
-tried on the same microsecond: trtol 15 saved 27%; vntol 1e-5 and abstol 1e-10 saved nothing; chgtol 3e-13
-and 1e-12 saved more, but were not taken, since 1e-13 was enough for the budget.
+chgtol at 1e-13 the same microsecond took 4111 accepted and 991 rejected points and 39% less CPU time.
+The other settings tried on the same microsecond: trtol 15 saved 27%; vntol 1e-5 and abstol 1e-10 saved
+nothing.
+
+chgtol 1e-13 was taken first and failed in CI: a clock edge was crossed in two steps and one run
+stopped on 'timestep too small' (doc/failures/chgtol_clock_edge.rst). The decks now set 5e-14, where the
+first 0.4 ns of the same edge takes nine steps against twenty at the default, and thd keeps the default,
+since its figure moved by more than a tenth of its margin at both settings.
 
 Each bench below ran once at tt with ``signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt``
 (the integrator bench with signoff/dacsmoothingfilter_core.toml), on the netlists of commit 4499b01 with
 ota and cint extracted, in three copies: the configuration's reltol 1e-4 (the deck's options line taken
-out), the deck's reltol 1e-3, and reltol 1e-3 with chgtol 1e-13. Calibration ran with ``--samples 2``. CPU
+out), the deck's reltol 1e-3, and reltol 1e-3 with chgtol 5e-14. Calibration ran with ``--samples 2``. CPU
 time is the user time of the whole command, with 3 to 9 such runs sharing the 8 cores at once; it was not
-measured on an idle machine, so the columns compare settings better than they give absolute times. The tenth
-of the margin is taken from the 1e-4 figure.
+measured on an idle machine, so the columns compare settings better than they give absolute times. The
+tenth of the margin is taken from the 1e-4 figure.
 
 .. list-table::
    :header-rows: 1
@@ -257,25 +261,25 @@ of the margin is taken from the 1e-4 figure.
      - Figure
      - reltol 1e-4
      - reltol 1e-3
-     - 1e-3, chgtol 1e-13
+     - 1e-3, chgtol 5e-14
      - Tenth of the margin
      - CPU 1e-4
      - CPU 1e-3
-     - CPU chgtol 1e-13
+     - CPU chgtol 5e-14
    * - calibration
      - offset_mv, seed 1, at done and 0.5 us later
      - 0.0393, 0.0356 mV
      - 0.0373, 0.0337 mV
-     - 0.0490, 0.0421 mV
+     - 0.0423, 0.0347 mV
      - 0.08 mV
      - 3306 s
      - 1614 s
-     - 921 s
+     - 994 s
    * - calibration
      - offset_mv, seed 2, at done and 0.5 us later
      - 0.0162, 0.0164 mV
      - 0.0160, 0.0160 mV
-     - 0.0220, 0.0189 mV
+     - 0.0227, 0.0229 mV
      - 0.08 mV
      -
      -
@@ -293,7 +297,7 @@ of the margin is taken from the 1e-4 figure.
      - untrimmed_mv, seeds 1 and 2 (reported)
      - 1.155, 1.394 mV
      - 1.153, 1.396 mV
-     - 1.167, 1.391 mV
+     - 1.156, 1.389 mV
      - no limit
      -
      -
@@ -302,16 +306,16 @@ of the margin is taken from the 1e-4 figure.
      - flatness_db
      - 0.04707 dB
      - 0.04613 dB
-     - 0.04548 dB
+     - 0.04583 dB
      - 0.045 dB
      - 1205 s
      - 624 s
-     - 323 s
+     - 384 s
    * - response
      - attenuation_db
      - 43.57 dB
      - 43.49 dB
-     - 43.43 dB
+     - 43.44 dB
      - 1.36 dB
      -
      -
@@ -320,7 +324,7 @@ of the margin is taken from the 1e-4 figure.
      - power_mw
      - 5.5653 mW
      - 5.5655 mW
-     - 5.5649 mW
+     - 5.5643 mW
      - 0.043 mW
      -
      -
@@ -329,7 +333,7 @@ of the margin is taken from the 1e-4 figure.
      - kick_mv (reported)
      - 10.01 mV
      - 9.99 mV
-     - 9.96 mV
+     - 10.06 mV
      - no limit
      -
      -
@@ -338,29 +342,29 @@ of the margin is taken from the 1e-4 figure.
      - image_db
      - 61.89 dB
      - 61.81 dB
-     - 61.48 dB
+     - 61.69 dB
      - 3.19 dB
      - 462 s
      - 195 s
-     - 131 s
+     - 146 s
    * - settling
      - settle_ns, largest
      - 9.843 ns
      - 9.869 ns
-     - 9.889 ns
+     - 9.886 ns
      - 0.116 ns
      - 363 s
      - 198 s
-     - 151 s
+     - 171 s
    * - integrator (drawn core)
      - settle_ns, largest
      - 9.843 ns
      - 9.869 ns
-     - 9.889 ns
+     - 9.886 ns
      - 0.116 ns
      - 376 s
      - 215 s
-     - 144 s
+     - 148 s
    * - startup
      - settle_us, largest
      - 0.7001 us
@@ -369,12 +373,12 @@ of the margin is taken from the 1e-4 figure.
      - 0.030 us
      - 534 s
      - 236 s
-     - 155 s
+     - 189 s
    * - startup
      - final_error_mv, largest (inside the 20 mV band)
      - 4.96 mV
      - 4.49 mV
-     - 3.93 mV
+     - 4.28 mV
      - 1.5 mV
      -
      -
@@ -383,14 +387,14 @@ of the margin is taken from the 1e-4 figure.
      - thd_db
      - -72.96 dB
      - -72.3 dB (CI run of 5626f0a)
-     - -70.73 dB
+     - -70.05 dB
      - 1.30 dB
      - 627 s
      -
-     - 195 s
+     - 216 s
 
 Every figure of calibration, response, image, settling, integrator and startup moves by less than a tenth
-of its margin, so those decks take chgtol 1e-13. thd moves by 2.23 dB, more than its tenth of 1.30 dB, and
+of its margin, so those decks take chgtol 5e-14. thd moves by 2.91 dB, more than its tenth of 1.30 dB, and
 keeps the default chgtol with reltol 1e-3. The thd figure at reltol 1e-3 in the table is from the CI run of
 commit 5626f0a, whose netlists are the same; thd was not rerun at 1e-3 here.
 

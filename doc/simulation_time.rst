@@ -228,7 +228,7 @@ on 8 cores shared by six runs, took these user times:
 The resized generator costs most of the difference: its drivers, at about twice the width each load
 asks, give phase edges about twice as steep, and the simulator takes more time points at each edge. The
 calibration runs of ``make calibration-seeds`` took about 13 CPU minutes each against 9.4 before, partly
-while another record shared the machine. Bringing the sign-off back within 250 CPU minutes is open.
+while another record shared the machine. The charge floor below brings the sign-off back within its budget.
 
 The charge floor
 ----------------
@@ -400,3 +400,78 @@ commit 5626f0a, whose netlists are the same; thd was not rerun at 1e-3 here.
 
 ``signoff sim`` at tt alone took the calibrated offsets of 0.02 to 0.05 mV for a figure printed in another
 unit and did not judge the row; the calibration bench now declares offset_mv as printed in mV.
+
+The sign-off with the charge floor
+----------------------------------
+
+``.ci/run`` on a fresh clone of commit faf1c8b, with an empty HOME on an otherwise idle machine, took 11227
+CPU seconds and 1656 s of wall time for everything, both configurations included: 187 CPU minutes and 28
+minutes, against 250 and 40. It ended SIGNOFF OPEN for the filter, with only the pending rows failing, and
+SIGNOFF PASS for the drawn core. The run of commit 1db319e, at chgtol 1e-13, had taken 173 CPU minutes and
+24 minutes but ended SIGNOFF FAIL (doc/failures/chgtol_clock_edge.rst).
+
+Each bench's time in the run of faf1c8b, measured as before from its deck being written to its last output
+with 8 runs on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - One run at tt
+     - All runs
+   * - calibration
+     - 9 (3 seeds at each corner)
+     - 534 s
+     - 4915 s
+   * - response
+     - 3
+     - 411 s
+     - 1230 s
+   * - thd
+     - 3
+     - 323 s
+     - 937 s
+   * - clkgen
+     - 12 (3 seeds and nominal at each corner)
+     - 53 s
+     - 616 s
+   * - comparator
+     - 39 (12 seeds and nominal at each corner)
+     - 14 s
+     - 557 s
+   * - startup (both rails)
+     - 3
+     - 177 s
+     - 534 s
+   * - settling
+     - 3
+     - 158 s
+     - 480 s
+   * - image
+     - 3
+     - 132 s
+     - 440 s
+   * - headroom
+     - 3
+     - 119 s
+     - 358 s
+   * - stability
+     - 3
+     - 79 s
+     - 312 s
+   * - trim
+     - 9
+     - 6 s
+     - 56 s
+   * - noise
+     - 3
+     - 10 s
+     - 40 s
+   * - switch
+     - 3
+     - under 1 s
+     - 1 s
+
+The planted CMFB fault reran the startup row at every corner in 165 s, and the drawn core's configuration
+took 148 s for its integrator bench at both corners.

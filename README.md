@@ -27,21 +27,21 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit 5626f0a, run by `.ci/run` on a fresh clone with an empty
+Every figure below comes from `signoff run` at commit faf1c8b, run by `.ci/run` on a fresh clone with an empty
 HOME, unless the row names another run. The ota and cint are simulated from their drawn layouts (Magic's
 capacitance extraction, with the fingers of each device merged), every other cell from its schematic with
 estimated junction and wire loads. Nominal devices, except where a row names mismatch seeds.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.7 dB | 62.2 dB | image |
-| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.030 dB | 0.049 dB | response |
-| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.5 dB | 43.4 dB | 43.6 dB | response |
-| attenuation at 9 MHz, held samples 10 ns into each clock (reported) | none | 39.6 dB | 39.7 dB | 39.6 dB | response |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.7 dB | 61.7 dB | 61.9 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.031 dB | 0.048 dB | response |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.4 dB | 43.5 dB | 43.6 dB | response |
+| attenuation at 9 MHz, held samples 10 ns into each clock (reported) | none | 39.6 dB | 39.6 dB | 39.6 dB | response |
 | THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -72.3 dB | -63.8 dB | -74.0 dB | thd |
-| supply power | at most 6 mW at tt | 5.57 mW | | | response |
-| settling to 0.1%, worst integrator | at most 11 ns | 9.87 ns | 10.21 ns | 9.83 ns | settling |
-| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.21 ns | 9.83 ns | integrator |
+| supply power | at most 6 mW at tt | 5.56 mW | | | response |
+| settling to 0.1%, worst integrator | at most 11 ns | 9.89 ns | 10.23 ns | 9.83 ns | settling |
+| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.23 ns | 9.83 ns | integrator |
 | start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.83 us | 0.58 us | startup |
 | phase margin, differential, every OTA in both phases | at least 60 deg | 75.6 deg | 73.7 deg | 75.4 deg | stability |
 | phase margin, common mode | at least 45 deg | 99.3 deg | 93.3 deg | 100.2 deg | stability |
@@ -58,8 +58,8 @@ estimated junction and wire loads. Nominal devices, except where a row names mis
 | comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.51 to 0.67 mV over the three corners, the largest at fast_hot | | | comparator |
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
 | trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.19 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
-| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.02 to 0.74 mV | 0.38 to 1.52 mV | 0.08 to 0.56 mV | calibration |
-| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 0.69 to 1.40 mV | 0.33 to 1.44 mV | 0.93 to 1.68 mV | calibration |
+| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.02 to 0.75 mV | 0.39 to 1.52 mV | 0.09 to 1.11 mV | calibration |
+| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 0.70 to 1.39 mV | 0.33 to 1.45 mV | 0.93 to 1.68 mV | calibration |
 | calibration done after enable | at most 10 us | 7.73 us | 7.73 us | 7.73 us | calibration |
 | output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 232 uVrms | 208 uVrms | 316 uVrms | noise |
 
@@ -74,11 +74,14 @@ a bench copy with 200 fF on every output, and stays listed in `signoff/pending` 
 SIGNOFF PASS in the same clone: DRC clean, LVS matched (ota 61 devices, cint 32), the settling row met and the
 planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 
-The whole `.ci/run` on a fresh clone of commit 5626f0a (empty HOME, machine otherwise idle), with both
-configurations, took 261 CPU minutes and 39 minutes of wall time on 8 cores. That is over the budget of 250 CPU
-minutes and within the 40 minutes: the clock generator, resized for the filter's true loads, gives sharper phase
-edges, and a filter transient now takes about 29% longer (doc/simulation_time.rst). It ended SIGNOFF OPEN for the
-filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
+The whole `.ci/run` on a fresh clone of commit faf1c8b (empty HOME, machine otherwise idle), with both
+configurations, took 187 CPU minutes and 28 minutes of wall time on 8 cores, within the budget of 250 CPU minutes
+and 40 minutes. The filter transients other than thd run at chgtol 5e-14 as well as reltol 1e-3, where each figure
+at tt moves by less than a tenth of its margin (doc/simulation_time.rst); with it one calibration run takes about
+9 CPU minutes. At fast_hot seed 3 the calibration now ends one code lower than in the run of commit 5626f0a at
+the default chgtol (16 against 17, 1.10 mV against 0.56 mV): code 16 is the reset code, and the offset it leaves
+is the untrimmed one. Which of the comparator's decisions differs between the two runs was not traced. It ended SIGNOFF
+OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
 scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
 doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
 datasheet are not built yet.

@@ -18,10 +18,7 @@ xh clk ibias outp outn vdd 0 harness
 xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
 cwdone done 0 10f
 
-* looser than the configuration's reltol 1e-4 and the default chgtol 1e-14: the figures move by under a
-* tenth of their margins at tt. At chgtol 1e-13 a clock edge was crossed in two steps and a run stopped
-* on 'timestep too small'; at 5e-14 that edge takes nine, at the default twenty
-.options reltol=1e-3 chgtol=5e-14
+.include $ROOT/benches/filter_tolerance.spice
 
 .control
 save v(outp) v(outn) v(done) v(vdd) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)

@@ -25,9 +25,8 @@ xh clk ibias outp outn vdd 0 harness
 * trim at code 16, input connected, comparator idle
 xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
 
-* looser than the configuration's reltol 1e-4 and default chgtol 1e-14, as in the settling bench; the
-* figures move by under a tenth of their margins at tt
-.options reltol=1e-3 chgtol=5e-14
+* the settling bench's tolerances, for the same circuit
+.include $ROOT/benches/filter_tolerance.spice
 
 .control
 save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n)

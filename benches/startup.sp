@@ -16,10 +16,7 @@ xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
 .ic v(xf.v1p)={rail*vdd} v(xf.v1n)={rail*vdd} v(xf.v2p)={rail*vdd} v(xf.v2n)={rail*vdd}
 + v(outp)={rail*vdd} v(outn)={rail*vdd}
 
-* looser than the configuration's reltol 1e-4 and the default chgtol 1e-14: the figures move by under a
-* tenth of their margins at tt. At chgtol 1e-13 a clock edge was crossed in two steps and a run stopped
-* on 'timestep too small'; at 5e-14 that edge takes nine, at the default twenty
-.options reltol=1e-3 chgtol=5e-14
+.include $ROOT/benches/filter_tolerance.spice
 
 .control
 save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n) v(vdd) v(clk)

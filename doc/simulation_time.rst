@@ -474,4 +474,6 @@ with 8 runs on 8 cores:
      - 1 s
 
 The planted CMFB fault reran the startup row at every corner in 165 s, and the drawn core's configuration
-took 148 s for its integrator bench at both corners.
+took 148 s for its integrator bench at both corners. ``.ci/run`` on a fresh clone of commit 2c4d8a0, where the
+tolerances of those benches come from one included file, printed the same figures and took 10849 CPU seconds
+and 1602 s: 181 CPU minutes and 27 minutes.

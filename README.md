@@ -81,7 +81,9 @@ at tt moves by less than a tenth of its margin (doc/simulation_time.rst); with i
 9 CPU minutes. At fast_hot seed 3 the calibration now ends one code lower than in the run of commit 5626f0a at
 the default chgtol (16 against 17, 1.10 mV against 0.56 mV): code 16 is the reset code, and the offset it leaves
 is the untrimmed one. Which of the comparator's decisions differs between the two runs was not traced. It ended SIGNOFF
-OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
+OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. The same
+`.ci/run` on a fresh clone of commit 2c4d8a0, which only moves the filter transients' tolerances into one included
+file, printed the same figures and took 181 CPU minutes and 27 minutes. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
 scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
 doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
 datasheet are not built yet.

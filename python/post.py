@@ -75,33 +75,40 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def integration_windows(time, phase, early, supply, after, count):
+def integration_windows(time, phase, early, supply):
     """Start of each integration phase (50% rising) and the moment its early phase starts to open
     the virtual ground (90% falling), so that the switch glitch stays out of the final value."""
     high = float(np.median(supply))
-    starts = [start for start in crossings(time, phase, high / 2, True) if start > after][:count]
     ends = crossings(time, early, 0.9 * high, False)
     windows = []
-    for start in starts:
+    for start in crossings(time, phase, high / 2, True):
         later = ends[ends > start]
         if later.size:
             windows.append((start, later[0]))
     return windows
 
 
+def held_windows(time, phase, early, supply, count):
+    """The integration phases that the bench holds long, in order."""
+    held = [(start, end) for start, end in integration_windows(time, phase, early, supply) if end - start > settling.MINIMUM_HOLD]
+    if len(held) != count:
+        raise SystemExit(f"post: {len(held)} held phases found, expected {count}")
+    return held
+
+
 def settle():
     time, (v1, v2, v3, ph1, ph2, ph1e, ph2e, supply) = load("settling.txt", 8)
-    step_time = 1.0e-6
-    # INT1 and INT3 integrate in ph2, INT2 in ph1; the largest step of the response is judged
-    for name, vout, phase, early in (("int1", v1, ph2, ph2e), ("int2", v2, ph1, ph1e), ("int3", v3, ph2, ph2e)):
-        windows = integration_windows(time, phase, early, supply, step_time, 24)
-        if not windows:
-            raise SystemExit(f"post: no {name} integration phase after the step")
-        steps = [abs(np.interp(end, time, vout) - np.interp(start, time, vout)) for start, end in windows]
-        start, end = windows[int(np.argmax(steps))]
-        result = settling.settle_time(time, vout, start, end)
-        print(f"step_{name}_v = {max(steps):.4g}")
-        print(f"window_{name}_ns = {(end - start) * 1e9:.4g}")
+    # the bench holds the first ph2 after the step for INT1, a ph1 for INT2 and a later ph2 for INT3
+    held_ph2 = held_windows(time, ph2, ph2e, supply, 2)
+    held_ph1 = held_windows(time, ph1, ph1e, supply, 1)
+    for name, vout, (start, end) in (("int1", v1, held_ph2[0]), ("int2", v2, held_ph1[0]), ("int3", v3, held_ph2[1])):
+        step = settling.final_value(time, vout, end) - np.interp(start, time, vout)
+        try:
+            result = settling.settle_time(time, vout, start, end)
+        except ValueError as error:
+            raise SystemExit(f"post: {name}: {error}") from None
+        print(f"step_{name}_v = {step:.4g}")
+        print(f"hold_{name}_ns = {(end - start) * 1e9:.4g}")
         print(f"settle_ns = {result * 1e9:.4g}")
 
 

@@ -51,6 +51,40 @@ def test_ringing_step():
     assert result < math.log(1e3) * TAU
 
 
+def two_pole_step(fast, slow, slow_share, hold=100e-9, sign=1.0, points=20001):
+    """A step from 0.6 V that settles through a fast pole with a slow doublet of slow_share of the
+    step, over a phase held for hold."""
+    t = np.linspace(0.0, T_STEP + hold, points)
+    after = np.clip(t - T_STEP, 0.0, None)
+    rise = 1.0 - (1.0 - slow_share) * np.exp(-after / fast) - slow_share * np.exp(-after / slow)
+    return t, 0.6 + sign * 0.2 * rise
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_slow_tail_is_seen_through_the_hold(sign):
+    # 1.2 ns with a 0.3% doublet of 20 ns: the error at 11 ns is still 0.18% of the step
+    t, v = two_pole_step(1.2e-9, 20e-9, 3e-3, sign=sign)
+    final_error = 3e-3 * math.exp(-95e-9 / 20e-9)
+    expected = 20e-9 * math.log(3e-3 / (1e-3 * (1 - final_error) + final_error))
+    result = settle_time(t, v, T_STEP, T_STEP + 100e-9)
+    assert result > 11e-9
+    assert result == pytest.approx(expected, rel=0.02)
+
+
+def test_phase_window_is_too_short_for_a_final_value():
+    # the end of an 11.8 ns transfer window is not a final value
+    t, v = two_pole_step(1.2e-9, 20e-9, 3e-3)
+    with pytest.raises(ValueError, match="shorter"):
+        settle_time(t, v, T_STEP, T_STEP + 11.8e-9)
+
+
+def test_hold_still_moving_raises():
+    # a 1% tail of 60 ns moves far more than a tenth of the band over the hold's last 30 ns
+    t, v = two_pole_step(1.2e-9, 60e-9, 1e-2)
+    with pytest.raises(ValueError, match="still moves"):
+        settle_time(t, v, T_STEP, T_STEP + 100e-9)
+
+
 def test_worst_in_both_orders():
     assert worst([3.2e-9, 7.5e-9]) == 7.5e-9
     assert worst([7.5e-9, 3.2e-9]) == 7.5e-9

@@ -3,12 +3,21 @@ import numpy as np
 from .spectrum import checked_number, checked_waveform
 
 
-def settle_time(t, v, t_start, t_end, tolerance=1e-3):
-    """Time from t_start after which v stays within tolerance of the step of v(t_end).
+# a hold shorter than this leaves too little time for the tail and the final value
+MINIMUM_HOLD = 50e-9
+FINAL_SPAN = 10e-9
+STILL_SPAN = 30e-9
 
-    The step is v(t_end) - v(t_start), both found by linear interpolation, and the
-    band is tolerance times its magnitude. The result is the last time in the
-    window at which |v - v(t_end)| exceeds the band, less t_start.
+
+def settle_time(t, v, t_start, t_end, tolerance=1e-3):
+    """Time from t_start after which v stays within tolerance of its final value, for a step whose
+    integrating phase is held from t_start to t_end.
+
+    The final value is the mean of v over the last 10 ns of the hold and the step runs from
+    v(t_start) to it. The band is tolerance times the step's magnitude. The mean over the 10 ns that
+    end 30 ns before t_end must lie within a tenth of the band of the final value, or the hold is
+    still moving and gives no final value. The result is the last time in the hold at which v lies
+    outside the band, less t_start.
     """
     t, v = checked_waveform(t, v)
     t_start = checked_number(t_start, "t_start")
@@ -16,8 +25,11 @@ def settle_time(t, v, t_start, t_end, tolerance=1e-3):
     tolerance = checked_number(tolerance, "tolerance", positive=True)
     if tolerance >= 1.0:
         raise ValueError(f"tolerance must be below 1, got {tolerance}")
-    if t_end <= t_start:
-        raise ValueError(f"t_end ({t_end:g} s) must follow t_start ({t_start:g} s)")
+    if t_end - t_start < MINIMUM_HOLD:
+        raise ValueError(
+            f"the hold from {t_start:g} s to {t_end:g} s is shorter than {MINIMUM_HOLD:g} s, "
+            "so it gives no final value"
+        )
     if t_start < t[0] or t_end > t[-1]:
         raise ValueError(
             f"window {t_start:g} s to {t_end:g} s is not inside the data "
@@ -27,25 +39,51 @@ def settle_time(t, v, t_start, t_end, tolerance=1e-3):
     inside = (t > t_start) & (t < t_end)
     times = np.concatenate(([t_start], t[inside], [t_end]))
     values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_end, t, v)]))
-    final = values[-1]
+    final = _mean(times, values, t_end - FINAL_SPAN, t_end)
     step = final - values[0]
     scale = np.max(np.abs(values))
     if step == 0.0 or abs(step) <= 1e-12 * scale:
-        raise ValueError("the step between t_start and t_end is zero")
+        raise ValueError("the step over the hold is zero")
     band = tolerance * abs(step)
+
+    earlier = _mean(times, values, t_end - STILL_SPAN - FINAL_SPAN, t_end - STILL_SPAN)
+    if abs(earlier - final) > band / 10:
+        raise ValueError(
+            f"the held value still moves {abs(earlier - final) / abs(step):.2e} of the step in the "
+            "last 30 ns of the hold, more than a tenth of the band"
+        )
 
     error = values - final
     outside = np.nonzero(np.abs(error) > band)[0]
     if outside.size == 0:
         return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise ValueError("the value is outside the band at the end of the hold")
 
     # the last sample outside the band is followed by one inside it, and the
     # band edge is crossed once on the straight line between them
-    last = outside[-1]
     edge = np.copysign(band, error[last])
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
     crossing = times[last] + fraction * (times[last + 1] - times[last])
     return float(crossing - t_start)
+
+
+def final_value(t, v, t_end):
+    """Mean of v over the last 10 ns before t_end, the final value of a held phase."""
+    t, v = checked_waveform(t, v)
+    t_end = checked_number(t_end, "t_end")
+    if t_end - FINAL_SPAN < t[0] or t_end > t[-1]:
+        raise ValueError(f"the 10 ns before {t_end:g} s are not inside the data")
+    return _mean(t, v, t_end - FINAL_SPAN, t_end)
+
+
+def _mean(times, values, begin, end):
+    """Time average of a piecewise-linear waveform from begin to end."""
+    inside = (times > begin) & (times < end)
+    span_times = np.concatenate(([begin], times[inside], [end]))
+    span_values = np.concatenate(([np.interp(begin, times, values)], values[inside], [np.interp(end, times, values)]))
+    return float(np.trapezoid(span_values, span_times) / (end - begin))
 
 
 def worst(values):

@@ -12,8 +12,11 @@ def test_parallel_fingers_in_either_order_become_one():
     fields = dict(field.split("=") for field in merged[0].split()[6:])
     assert merged[0].split()[:6] == ["X0", "d", "g", "s", "b", "sg13_lv_nmos"]
     assert number(fields["w"]) == pytest.approx(6e-6)
-    assert number(fields["ad"]) == pytest.approx(1.5e-12)
-    assert number(fields["ps"]) == pytest.approx(4.5e-6)
+    # X1 is written the other way round, so its as and ps lie on d and its ad and pd on s
+    assert number(fields["ad"]) * 1e12 == pytest.approx(1.25)
+    assert number(fields["as"]) * 1e12 == pytest.approx(1.0)
+    assert number(fields["pd"]) == pytest.approx(7.5e-6)
+    assert number(fields["ps"]) == pytest.approx(6.0e-6)
     assert fields["ng"] == "3"
     assert len(merged) == 2
 
@@ -48,4 +51,32 @@ def test_schematic_sets_drain_and_source():
     assert fields[1:5] == ["d", "g", "s", "b"]
     values = dict(field.split("=") for field in fields[6:])
     # both fingers carry ad=0.5p and as=0.25p as Magic gave them, whichever way round
-    assert number(values["ad"]) + number(values["as"]) == pytest.approx(1.5e-12)
+    assert (number(values["ad"]) + number(values["as"])) * 1e12 == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("schematic", [[], ["xm1 d g s b sg13_lv_nmos w=4u l=0.13u ng=2 as=1p ad=1p ps=3u pd=3u"]])
+def test_reversed_finger_keeps_its_junctions_on_their_nets(schematic):
+    lines = [
+        "X0 d g s b sg13_lv_nmos ad=0.4p pd=2u as=0.1p ps=1u w=2u l=0.13u",
+        "X1 s g d b sg13_lv_nmos ad=0.2p pd=4u as=0.8p ps=8u w=2u l=0.13u",
+    ]
+    fields = merge(lines, schematic)[0].split()
+    assert fields[1:5] == ["d", "g", "s", "b"]
+    values = dict(field.split("=") for field in fields[6:])
+    assert number(values["ad"]) * 1e12 == pytest.approx(1.2)
+    assert number(values["as"]) * 1e12 == pytest.approx(0.3)
+    assert number(values["pd"]) == pytest.approx(10e-6)
+    assert number(values["ps"]) == pytest.approx(5e-6)
+
+
+def test_schematic_order_with_the_first_finger_reversed():
+    schematic = ["xm1 d g s b sg13_lv_nmos w=4u l=0.13u ng=2 as=1p ad=1p ps=3u pd=3u"]
+    lines = [
+        "X0 s g d b sg13_lv_nmos ad=0.2p pd=4u as=0.8p ps=8u w=2u l=0.13u",
+        "X1 d g s b sg13_lv_nmos ad=0.4p pd=2u as=0.1p ps=1u w=2u l=0.13u",
+    ]
+    fields = merge(lines, schematic)[0].split()
+    assert fields[:5] == ["X0", "d", "g", "s", "b"]
+    values = dict(field.split("=") for field in fields[6:])
+    assert number(values["ad"]) * 1e12 == pytest.approx(1.2)
+    assert number(values["as"]) * 1e12 == pytest.approx(0.3)

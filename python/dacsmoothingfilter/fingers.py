@@ -7,8 +7,10 @@ model and length, between the same two nets in either order) are one device with
 summed width, junction areas and perimeters and a finger count, which is how the
 schematic gives them. Each merged device takes the drain and source order of its schematic device,
 because the models are symmetric but the operating-point search is not: with Magic's order the
-stability bench found no operating point. Dummies with all four terminals on one net are dropped, as LVS
-drops them. Every other line, capacitors among them, passes unchanged.
+stability bench found no operating point. Junctions are summed by net in that order, so a finger
+that Magic wrote the other way round gives its ad and pd to the source side. Dummies with all four
+terminals on one net are dropped, as LVS drops them. Every other line, capacitors among them, passes
+unchanged.
 """
 
 import re
@@ -72,21 +74,25 @@ def merge(lines, schematic=()):
             continue
         key = (model, gate, bulk, frozenset((drain, source)), number(parameters["l"]))
         if key not in groups:
-            groups[key] = [name, drain, gate, source, bulk, model, parameters, []]
+            drain_net, source_net = oriented.get(key, (drain, source))
+            groups[key] = [name, drain_net, gate, source_net, bulk, model, parameters, []]
             order.append(key)
-        groups[key][7].append(parameters)
+        groups[key][7].append((drain, parameters))
     merged = []
     for item in order:
         if isinstance(item, str):
             merged.append(item)
             continue
         name, drain, gate, source, bulk, model, parameters, fingers = groups[item]
-        totals = {key: sum(number(finger[key]) for finger in fingers) for key in SUMMED}
-        if oriented.get(item, (drain, source)) != (drain, source):
-            drain, source = source, drain
-            totals["ad"], totals["as"] = totals["as"], totals["ad"]
-            totals["pd"], totals["ps"] = totals["ps"], totals["pd"]
-        count = sum(int(finger.get("ng", "1")) for finger in fingers)
+        totals = {key: 0.0 for key in SUMMED}
+        for finger_drain, finger in fingers:
+            turned = finger_drain != drain
+            totals["w"] += number(finger["w"])
+            totals["ad"] += number(finger["as" if turned else "ad"])
+            totals["as"] += number(finger["ad" if turned else "as"])
+            totals["pd"] += number(finger["ps" if turned else "pd"])
+            totals["ps"] += number(finger["pd" if turned else "ps"])
+        count = sum(int(finger.get("ng", "1")) for _, finger in fingers)
         extra = " ".join(f"{key}={value}" for key, value in parameters.items() if key not in (*SUMMED, "l", "ng"))
         text = (f"{name} {drain} {gate} {source} {bulk} {model} w={totals['w']:.6g} l={parameters['l']} ng={count}"
                 f" ad={totals['ad']:.6g} as={totals['as']:.6g} pd={totals['pd']:.6g} ps={totals['ps']:.6g}")

@@ -198,6 +198,50 @@ def draw_cint(layout):
     return canvas.cell
 
 
+def common_centroid(count):
+    """Order of count units of A and count of B, a unit being two fingers about one drain."""
+    if count % 2 == 0:
+        return "ABBA" * (count // 2)
+    # an odd count cannot be mirrored, so a dummy unit takes the centre and the three units either
+    # side of it are set so that both centroids stay on it
+    outer = ("ABBA" * count)[:count - 3]
+    return outer[::-1] + "BAA-BBA" + outer
+
+
+def interdigitated(pattern, drains, gates, source, width, length, order, margin=0.05):
+    """Device spec of a matched pair in one row, after the pattern, with a dummy finger at each end.
+    Each unit is two fingers about a drain strip, a '-' two dummy fingers."""
+    strips, fingers = [source, source], [None]
+    for letter in pattern:
+        strips += [source, source] if letter == "-" else [drains[letter], source]
+        fingers += [None, None] if letter == "-" else list(gates[letter])
+    strips.append(source)
+    fingers.append(None)
+    units = [[index for index, letter in enumerate(pattern) if letter == side] for side in "AB"]
+    if len(units[0]) != len(units[1]) or sum(units[0]) != sum(units[1]):
+        raise ValueError(f"{pattern} does not share one centroid")
+    layout = {"strips": strips, "gates": fingers, "order": order, "margin": margin}
+    return (pattern, None, None, source, width * len(fingers), length, len(fingers), layout)
+
+
+# fold sinks: each unit gives one finger to the vbn device and one to its cmfb copy, so both
+# pairs share the centroid of their drains; the 33 units a side are split 8, 8, 8 and 9 over four
+# devices. The drain lines keep clear of the gate lines at the device edges, and swap places between
+# the left and right devices, so both fold nodes see the same neighbours.
+SINK_GATES = ("vbn", ("cmfb", "bottom"))
+
+
+def sinks(count, order):
+    return interdigitated(common_centroid(count), {"A": "trimp", "B": "trimn"},
+                          {"A": SINK_GATES, "B": SINK_GATES}, "vss", 6.5, 1.0, order.split(), margin=1.0)
+
+
+# loads: 31 units a side in devices of 16 and 15, laid out like the sinks
+def loads(count, order):
+    gates = ("vbp", "vbp")
+    return interdigitated(common_centroid(count), {"A": "pp", "B": "pn"}, {"A": gates, "B": gates}, "vdd",
+                          4.0, 0.5, order.split(), margin=0.6)
+
 
 # ota: devices in rows on both sides of a channel of metal3 trunks, one trunk a net. Devices left
 # of the channel reach their trunks on metal2, devices right of it on metal4, so the two sides never
@@ -212,8 +256,8 @@ NMOS_ROWS = [
     (("stbpt", "csbpt", "ph1", "cmfb", 1, 0.13, 1), ("stbnt", "csbnt", "ph1", "cmfb", 1, 0.13, 1)),
     (("srbpn", "csbpb", "ph2", "vcmo", 1, 0.13, 1), ("srbnn", "csbnb", "ph2", "vcmo", 1, 0.13, 1)),
     (("stbpn", "csbpb", "ph1", "outp", 1, 0.13, 1), ("stbnn", "csbnb", "ph1", "outn", 1, 0.13, 1)),
-    (("mn1", "trimp", "vbn", "vss", 214.5, 1.0, 33), ("mn2", "trimn", "vbn", "vss", 214.5, 1.0, 33)),
-    (("mn1c", "trimp", "cmfb", "vss", 214.5, 1.0, 33), ("mn2c", "trimn", "cmfb", "vss", 214.5, 1.0, 33)),
+    (sinks(8, "trimp vss trimn"), sinks(8, "trimn vss trimp")),
+    (sinks(8, "trimp vss trimn"), sinks(9, "trimn vss trimp")),
     (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
     (("mdp", "dp", "dp", "vss", 4, 0.5, 1), ("mdn", "dn", "dn", "vss", 4, 0.5, 1)),
     (("mop", "hp", "dp", "vss", 4, 0.5, 1), ("mon", "hn", "dn", "vss", 4, 0.5, 1)),
@@ -227,7 +271,7 @@ PMOS_ROWS = [
     (("msp", "dp", "vbpc", "pp", 4, 0.3, 1), ("msn", "dn", "vbpc", "pn", 4, 0.3, 1)),
     (("mlp", "hp", "vbp", "vdd", 8, 0.5, 2), ("mln", "hn", "vbp", "vdd", 8, 0.5, 2)),
     (("mp5", "outp", "hp", "pp", 160, 0.3, 16), ("mp6", "outn", "hn", "pn", 160, 0.3, 16)),
-    (("mp3", "pp", "vbp", "vdd", 248, 0.5, 62), ("mp4", "pn", "vbp", "vdd", 248, 0.5, 62)),
+    (loads(16, "pp vdd pn"), loads(15, "pn vdd pp")),
     (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
     (("srapp", "csapb", "ph1b", "vcmo", 2, 0.13, 1), ("sranp", "csanb", "ph1b", "vcmo", 2, 0.13, 1)),
     (("stapp", "csapb", "ph2b", "outp", 2, 0.13, 1), ("stanp", "csanb", "ph2b", "outn", 2, 0.13, 1)),
@@ -278,9 +322,9 @@ class Ota:
             canvas.via("metal3", t1, y1, t2, y2)
         self.reach[net] += [y1, y2]
 
-    def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None, order=None):
+    def mos(self, kind, spec, x, y, side, strips=None, gates=None, tap=None, order=None, margin=0.05):
         """One device with its fingers tied up: strips and gates name the net of each diffusion strip
-        and gate finger, gates at the top unless the net is given as (net, 'bottom')."""
+        and gate finger (None for a dummy), gates at the top unless the net is given as (net, 'bottom')."""
         _, drain, gate, source, width, length, fingers = spec
         canvas = self.canvas
         height = width / fingers
@@ -296,11 +340,11 @@ class Ota:
         nets = order or list(dict.fromkeys(net for net in strips if net is not None))
         count = len(nets)
         widths = [1.0 if net in WIDE else 0.5 for net in nets]
-        squeeze = min(1.0, (height - 0.1 - (count - 1) * 0.25) / sum(widths))
+        squeeze = min(1.0, (height - 2 * margin - (count - 1) * 0.25) / sum(widths))
         widths = [width * squeeze for width in widths]
-        gap = (height - 0.1 - sum(widths)) / max(1, count - 1)
+        gap = (height - 2 * margin - sum(widths)) / max(1, count - 1)
         rows = {}
-        y1 = y + 0.05
+        y1 = y + margin
         for net, thickness in zip(nets, widths):
             rows[net] = (y1, y1 + thickness)
             y1 += thickness + gap
@@ -357,6 +401,23 @@ class Ota:
             canvas.box("metal2", left, y1, right, y2)
             self.line(net, y1, y2, left if side == "left" else right, side)
 
+        # dummy gates tied on metal1 to a strip beside them that no live finger touches
+        base = y + height
+        extension = min(0.0, length / 2 - 0.15)
+        for finger, net in enumerate(gates):
+            if net is not None:
+                continue
+            strip = finger + 1 if finger > 0 and gates[finger - 1] is not None else finger
+            left = x0 + finger * pitch + 0.34 + extension
+            right = x0 + finger * pitch + 0.34 + length - extension
+            strip_left = x0 + strip * pitch + 0.07
+            centre = x0 + finger * pitch + 0.34 + length / 2
+            canvas.box("gatpoly", left, base + 0.1, right, base + 0.52)
+            canvas.box("cont", centre - 0.08, base + 0.29, centre + 0.08, base + 0.45)
+            tie = (min(left, strip_left) - 0.05, max(right, strip_left + 0.16) + 0.05)
+            canvas.box("metal1", tie[0], base + 0.24, tie[1], base + 0.5)
+            canvas.box("metal1", strip_left, base - 0.2, strip_left + 0.16, base + 0.5)
+
         # tap strip under the device
         if tap:
             net, well = tap
@@ -378,7 +439,8 @@ class Ota:
             height = max(spec[4] / spec[6] for spec in pair)
             for spec, side in zip(pair, ("left", "right")):
                 x = left_edge if side == "left" else right_edge
-                x0, x1, _ = self.mos(kind, spec, x, y + 1.4, side, tap=tap)
+                layout = spec[7] if len(spec) > 7 else {}
+                x0, x1, _ = self.mos(kind, spec[:7], x, y + 1.4, side, tap=tap, **layout)
                 low, high = min(low, x0), max(high, x1)
             y += height + 2.3
         return y, low, high
@@ -401,32 +463,12 @@ def draw_ota(layout):
     top, low, high = ota.rows(NMOS_ROWS, "nmos", ("vss", False), base + 2.0)
     ota.ring("vss", low - 2.0, base, high + 2.0, top + 1.5, False)
 
-    # input pair in a well of its own, tied to tail by its ring: 21 units a side, abab, with a dummy
-    # at each end
+    # input pair in a well of its own, tied to tail by its ring: 21 units a side in common centroid
     pair_base = top + 4.0
-    units = 42
-    strips = ["tail"]
-    gates = [None]
-    for unit in range(units):
-        drain = "trimn" if unit % 2 == 0 else "trimp"
-        gate = "inp" if unit % 2 == 0 else ("inn", "bottom")
-        strips += ["tail", drain]
-        gates += [gate, gate]
-    strips += ["tail", "tail"]
-    gates += [None]
-    spec = ("mp12", None, None, None, 5.0 * (2 * units + 2), 0.3, 2 * units + 2)
-    x0, x1, device_top = ota.mos("pmos", spec, ota.channel[0] - 2.0, pair_base + 3.0, "left",
-                                 strips=strips, gates=gates, order=["trimp", "tail", "trimn"])
-    # dummy gates tied to the tail strips beside them
-    pitch = 0.68
-    for finger, strip in ((0, 0), (2 * units + 1, 2 * units + 2)):
-        gate_left = x0 + finger * pitch + 0.34
-        strip_left = x0 + strip * pitch + 0.07
-        canvas.box("gatpoly", gate_left, device_top + 0.1, gate_left + 0.3, device_top + 0.52)
-        canvas.box("cont", gate_left + 0.07, device_top + 0.29, gate_left + 0.23, device_top + 0.45)
-        canvas.box("metal1", min(gate_left, strip_left) - 0.05, device_top + 0.24,
-                   max(gate_left + 0.3, strip_left + 0.16) + 0.05, device_top + 0.5)
-        canvas.box("metal1", strip_left, device_top - 0.2, strip_left + 0.16, device_top + 0.5)
+    spec = interdigitated(common_centroid(21), {"A": "trimn", "B": "trimp"},
+                          {"A": ("inp", "inp"), "B": (("inn", "bottom"),) * 2}, "tail", 5.0, 0.3,
+                          ["trimp", "tail", "trimn"])
+    x0, x1, device_top = ota.mos("pmos", spec[:7], ota.channel[0] - 2.0, pair_base + 3.0, "left", **spec[7])
     # the ring runs on across the channel to meet the tail trunk
     reach = ota.trunk["tail"][1] + 2.0
     ota.ring("tail", x0 - 2.0, pair_base, reach, device_top + 2.0, True)

@@ -1,0 +1,55 @@
+Settling tail hidden by the window end
+======================================
+
+The settling measure took the value at the end of the integration window as the final value, so a tail
+still moving there was never seen. The settling bench now holds the clock for 100 ns in the phase of each
+integrator's largest step and judges the step against the mean of its last 10 ns (Design review, R22).
+Through the held phases the filter as it stood missed the 11 ns limit badly. The bench
+ran at the configuration's reltol of 1e-4 at commit 86768b3, with the ota extracted from its layout before
+the common-centroid redraw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INT1
+     - INT2
+     - INT3
+   * - tt, -20 C
+     - 8.98 ns
+     - 9.33 ns
+     -
+   * - tt, 85 C
+     - 10.70 ns
+     - 11.01 ns
+     -
+   * - slow_cold, -20 C
+     - 10.65 ns
+     - 12.04 ns
+     - 8.55 ns
+   * - slow_cold, 85 C
+     - 12.23 ns
+     - 12.90 ns
+     - 8.25 ns
+
+(The tt run's INT3 hold fell past the end of the run and was lengthened before the slow_cold run.) Two
+causes show in the error against time. At 85 C the main loop is slow: the stability bench puts the
+integrating loop of INT1 at 92 MHz and of INT2 at 105 MHz at slow_cold and 85 C. At -20 C a tail of 0.05%
+to 0.1% of the step decays with 2.5 to 6 ns, which is the doublet of the PMOS gain-boost loops, whose unity
+gain lies at 86 to 106 MHz, under the main loops.
+
+Raising the whole bias current showed how little current buys: 20% and 40% more input current gave
+11.79 ns and 10.98 ns for INT2 at slow_cold and 85 C, since the input pair is in moderate inversion there.
+
+Attempts, each with the settling bench at slow_cold on the schematic ota:
+
+#. Gain-boost loops at twice their current, the sense and mirror devices twice as wide. INT2 settled in
+   10.33 ns at -20 C and 11.07 ns at 85 C, and the folding-pole ratio fell to 2.49 against 3, because the
+   boost doublet's lag reached the main loop. The same current with the sense devices unchanged gave
+   11.43 ns, and three times the current 12.06 ns, since the denser sense devices pulled the fold nodes
+   towards the sinks' triode edge. Not kept.
+#. The padding on the INT1 and INT2 outputs cut from a 16-unit cint (1.6 pF) to one 1.0 pF cap_cmim a side,
+   bottom plate on vss. Every OTA's integrating load falls from about 2.9 pF to 2.3 pF, while the holding
+   phase keeps at least 72.6 degrees of margin and a folding-pole ratio of 4.2 at slow_cold and fast_hot.
+   INT1, INT2 and INT3 settled in 8.58, 9.82 and 7.47 ns at -20 C and 9.81, 10.31 and 7.30 ns at 85 C.
+   Kept, at no cost in power.

@@ -64,50 +64,61 @@ save vdd_lo vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo
 * the transient fallback stops at slow_cold
 tran 20p 135n uic
 
+* a failed measure keeps its old value, so each one starts out unset and is counted as missed if it
+* stays so. a copy with a missed measure prints -1 for every figure, which fails each of its rows.
+let unset = 1e30
+
 * the measured cycle is the one from the clock edge at 100 ns
+let supply = unset
 meas tran supply avg v(vdd_lo) from=50n to=100n
+let supply_missed = supply >= unset
 let half = supply/2
 let low = supply*0.1
 let high = supply*0.9
 let start = 99n
 
 foreach duty lo hi lo_filter hi_filter
+  let missed = supply_missed
 
   * en low: every phase low, every complement high, leakage only
   let off_high_v = 0
   let off_low_v = supply
   foreach phase ph1 ph1e ph2 ph2e
+    let top = unset
+    let bottom = unset
     meas tran top max v({$phase}_$duty) from=5n to=38n
     meas tran bottom min v({$phase}b_$duty) from=5n to=38n
+    let missed = missed + (top >= unset) + (bottom >= unset)
     let off_high_v = max(off_high_v, top)
     let off_low_v = min(off_low_v, bottom)
   end
+  let idle = unset
+  let running = unset
   meas tran idle avg i(vdd_{$duty}) from=5n to=38n
   meas tran running avg i(vdd_{$duty}) from=50n to=100n
+  let missed = missed + (idle >= unset) + (running >= unset)
   let idd_off_ua = -idle*1e6
   let idd_ua = -running*1e6
 
-  * a failed measure keeps its old value, so every edge starts at -1 and no copy reuses the last one
-  foreach phase ph1 ph1e ph2 ph2e
-    let r_{$phase} = -1
-    let cf_{$phase} = -1
-    let f_{$phase} = -1
-    let cr_{$phase} = -1
-    let rn_{$phase} = -1
-    let cfn_{$phase} = -1
-  end
-
   * edges of the measured cycle, each phase with its complement
   foreach phase ph1 ph1e ph2 ph2e
+    let r_{$phase} = unset
+    let cf_{$phase} = unset
+    let f_{$phase} = unset
+    let cr_{$phase} = unset
     meas tran r_{$phase} when v({$phase}_$duty)=$&half rise=1 td=$&start
     meas tran cf_{$phase} when v({$phase}b_$duty)=$&half fall=1 td=$&start
     let rise_time = r_{$phase}
     meas tran f_{$phase} when v({$phase}_$duty)=$&half fall=1 td=$&rise_time
     meas tran cr_{$phase} when v({$phase}b_$duty)=$&half rise=1 td=$&rise_time
+    let missed = missed + (r_{$phase} >= unset) + (cf_{$phase} >= unset) + (f_{$phase} >= unset) + (cr_{$phase} >= unset)
   end
   foreach phase ph1 ph1e
+    let rn_{$phase} = unset
+    let cfn_{$phase} = unset
     meas tran rn_{$phase} when v({$phase}_$duty)=$&half rise=2 td=$&start
     meas tran cfn_{$phase} when v({$phase}b_$duty)=$&half fall=2 td=$&start
+    let missed = missed + (rn_{$phase} >= unset) + (cfn_{$phase} >= unset)
   end
 
   * a switch is taken as open from the later of its two gate edges
@@ -144,14 +155,22 @@ foreach duty lo hi lo_filter hi_filter
 
   * 10 % to 90 % transitions of all eight outputs
   let edge_ns = 0
-  let up = -1
-  let down = -1
   foreach node ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
+    let up = unset
+    let down = unset
     meas tran up trig v({$node}_$duty) val=$&low rise=1 td=$&start targ v({$node}_$duty) val=$&high rise=1 td=$&start
     meas tran down trig v({$node}_$duty) val=$&high fall=1 td=$&start targ v({$node}_$duty) val=$&low fall=1 td=$&start
+    let missed = missed + (up >= unset) + (down >= unset)
     let edge_ns = max(edge_ns, max(up, down)*1e9)
   end
 
+  if missed > 0
+    foreach figure ph1_ns ph2_ns gap_1_2 gap_1_2e gap_1e_2 gap_1e_2e gap_2_1 gap_2_1e gap_2e_1 gap_2e_1e lead1 lead2 rise_lead1 rise_lead2 skew_ns edge_ns idd_ua idd_off_ua off_high_v off_low_v
+      let {$figure} = -1
+    end
+  end
+
+  echo "missed_measures = $&missed"
   echo "ph1_ns = $&ph1_ns"
   echo "ph2_ns = $&ph2_ns"
   echo "gap_ns = $&gap_1_2"

@@ -58,6 +58,24 @@ c6_hi_filter ph2b_hi_filter 0 1000f
 c7_hi_filter ph2e_hi_filter 0 150f
 c8_hi_filter ph2eb_hi_filter 0 950f
 
+* clock lines across the core, as the filter's estimated wiring
+cw1_lo_filter ph1_lo_filter 0 155f
+cw2_lo_filter ph1b_lo_filter 0 155f
+cw3_lo_filter ph1e_lo_filter 0 110f
+cw4_lo_filter ph1eb_lo_filter 0 110f
+cw5_lo_filter ph2_lo_filter 0 155f
+cw6_lo_filter ph2b_lo_filter 0 155f
+cw7_lo_filter ph2e_lo_filter 0 110f
+cw8_lo_filter ph2eb_lo_filter 0 110f
+cw1_hi_filter ph1_hi_filter 0 155f
+cw2_hi_filter ph1b_hi_filter 0 155f
+cw3_hi_filter ph1e_hi_filter 0 110f
+cw4_hi_filter ph1eb_hi_filter 0 110f
+cw5_hi_filter ph2_hi_filter 0 155f
+cw6_hi_filter ph2b_hi_filter 0 155f
+cw7_hi_filter ph2e_hi_filter 0 110f
+cw8_hi_filter ph2eb_hi_filter 0 110f
+
 .control
 save vdd_lo vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_hi#branch ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi vdd_lo_filter#branch ph1_lo_filter ph1b_lo_filter ph1e_lo_filter ph1eb_lo_filter ph2_lo_filter ph2b_lo_filter ph2e_lo_filter ph2eb_lo_filter vdd_hi_filter#branch ph1_hi_filter ph1b_hi_filter ph1e_hi_filter ph1eb_hi_filter ph2_hi_filter ph2b_hi_filter ph2e_hi_filter ph2eb_hi_filter
 * start from zero with en low, because the operating point of four copies does not converge and

@@ -25,13 +25,13 @@ xrequest2_p2 request2 hold1 request2_mid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2
 * so the gap and lead spread about 1.5 to 1 over corners where a gate chain spreads 2.3 to 1.
 xlead1_drive_n lead1_d request1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
 xlead1_drive_p lead1_d request1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ well below the poly resistance
-xlead1_r lead1_d lead1_rc vss rppd w=0.5u l=11.6u $ sets the phase 1 lead, 0.20 ns (fast_hot) to 0.39 ns (slow_cold) over seeds and loads
+xlead1_r lead1_d lead1_rc vss rppd w=0.5u l=12.35u $ sets the phase 1 lead, 0.21 ns (fast_hot) to 0.38 ns (slow_cold) over seeds and loads
 xlead1_c vdd lead1_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xlead1_sense_n late1 lead1_rc vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ high threshold, twice minimum for matching
 xlead1_sense_p late1 lead1_rc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ high threshold, twice minimum for matching
 xguard1_drive_n guard1_d request1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
 xguard1_drive_p guard1_d request1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ well below the poly resistance
-xguard1_r guard1_d guard1_rc vss rppd w=0.5u l=26.2u $ sets early fall to other rise, 0.46 ns (fast_hot) to 0.69 ns (slow_cold)
+xguard1_r guard1_d guard1_rc vss rppd w=0.5u l=26.5u $ sets early fall to other rise, 0.44 ns (fast_hot) to 0.70 ns (slow_cold)
 xguard1_c vdd guard1_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xguard1_sense_n hold1 guard1_rc vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ high threshold, twice minimum for matching
 xguard1_sense_p hold1 guard1_rc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ high threshold, twice minimum for matching
@@ -82,13 +82,13 @@ xout1_drive_f_p ph1b out1_fb vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p
 * phase 2 delay lines
 xlead2_drive_n lead2_d request2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
 xlead2_drive_p lead2_d request2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ well below the poly resistance
-xlead2_r lead2_d lead2_rc vss rppd w=0.5u l=12.6u $ sets the phase 2 lead; 1 um longer than lead1, since with equal lines it came out 10 ps shorter
+xlead2_r lead2_d lead2_rc vss rppd w=0.5u l=13.35u $ sets the phase 2 lead; 1 um longer than lead1, since with equal lines it came out 10 ps shorter
 xlead2_c vdd lead2_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xlead2_sense_n late2 lead2_rc vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ high threshold, twice minimum for matching
 xlead2_sense_p late2 lead2_rc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ high threshold, twice minimum for matching
 xguard2_drive_n guard2_d request2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ well below the poly resistance
 xguard2_drive_p guard2_d request2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ well below the poly resistance
-xguard2_r guard2_d guard2_rc vss rppd w=0.5u l=26.2u $ sets early fall to other rise, 0.46 ns (fast_hot) to 0.69 ns (slow_cold)
+xguard2_r guard2_d guard2_rc vss rppd w=0.5u l=26.5u $ sets early fall to other rise, 0.44 ns (fast_hot) to 0.70 ns (slow_cold)
 xguard2_c vdd guard2_rc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 14 fF, less below |vtp|
 xguard2_sense_n hold2 guard2_rc vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ high threshold, twice minimum for matching
 xguard2_sense_p hold2 guard2_rc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ high threshold, twice minimum for matching

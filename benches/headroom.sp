@@ -40,15 +40,18 @@ cwg1n g1n 0 5f
 
 .control
 save v(vdd) v(g3p) v(g3n) v(xota3.tail) v(g1p) v(g1n) v(xota1.tail) v(o3p) v(o3n) v(o1p) v(o1n) v(vcmo) v(vcmi) i(vdd1) i(vdd3)
-tran 0.1n 0.8u
+* start from zero with en low, the power-up state, since with en low and every switch open the
+* operating point converged at slow_cold only through the transient fallback. the virtual-ground
+* common mode then settles with a time constant of about 0.12 us, so the figures are read from 1.1 us
+tran 0.1n 1.2u uic
 let vgs3 = v(xota3.tail) - (v(g3p) + v(g3n))/2
 let vgs1 = v(xota1.tail) - (v(g1p) + v(g1n))/2
 let tail3 = v(vdd) - v(xota3.tail)
 let tail1 = v(vdd) - v(xota1.tail)
-meas tran g3 avg vgs3 from=0.7u to=0.8u
-meas tran g1 avg vgs1 from=0.7u to=0.8u
-meas tran t3 avg tail3 from=0.7u to=0.8u
-meas tran t1 avg tail1 from=0.7u to=0.8u
+meas tran g3 avg vgs3 from=1.1u to=1.2u
+meas tran g1 avg vgs1 from=1.1u to=1.2u
+meas tran t3 avg tail3 from=1.1u to=1.2u
+meas tran t1 avg tail1 from=1.1u to=1.2u
 echo "vgs_v = $&g3"
 echo "vgs_v = $&g1"
 echo "tail_v = $&t3"
@@ -57,12 +60,12 @@ echo "tail_v = $&t1"
 * supply currents and common modes, for the datasheet
 let vcm3 = (v(o3p) + v(o3n))/2 - v(vcmo)
 let vcm1 = (v(o1p) + v(o1n))/2 - v(vcmo)
-meas tran i1 avg i(vdd1) from=0.7u to=0.8u
-meas tran i3 avg i(vdd3) from=0.7u to=0.8u
-meas tran dcm3 avg vcm3 from=0.7u to=0.8u
-meas tran dcm1 avg vcm1 from=0.7u to=0.8u
-meas tran vo avg v(vcmo) from=0.7u to=0.8u
-meas tran vi avg v(vcmi) from=0.7u to=0.8u
+meas tran i1 avg i(vdd1) from=1.1u to=1.2u
+meas tran i3 avg i(vdd3) from=1.1u to=1.2u
+meas tran dcm3 avg vcm3 from=1.1u to=1.2u
+meas tran dcm1 avg vcm1 from=1.1u to=1.2u
+meas tran vo avg v(vcmo) from=1.1u to=1.2u
+meas tran vi avg v(vcmi) from=1.1u to=1.2u
 let ota_ma = -1000*i1
 let ota_trim_ma = -1000*i3
 let ocm3_mv = 1000*dcm3

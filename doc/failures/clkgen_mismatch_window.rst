@@ -116,3 +116,49 @@ The generator as built meets the gap row (0.2021 ns to 0.6911 ns), misses the le
 fast_hot seed 1, a light-load copy, and stays listed in signoff/pending with its three attempts. A fix
 needs a lead that does not depend on the output loads, for instance a late phase that falls a line delay
 after the early rail itself has fallen, with the early rail's driver inside that path.
+
+Attempts 4 and 5: the clock lines
+---------------------------------
+
+The filter and the bench's filter-loaded copies now carry the estimated clock lines, 155 fF on each late
+phase and complement and 110 fF on each early one. Against its own driver the early rail gains more delay from
+its line than the late rail does, so in the nominal runs the filter copies now lead the light ones by 10 ps to
+26 ps, where at tt they led by 26 ps to 32 ps without the lines. The largest lead at slow_cold fell from 0.3913 ns
+to 0.3714 ns, while the light copies, which carry no line, still gave 0.1969 ns at fast_hot. That room at the
+top let both lead lines grow, with the guard lines grown a little to give back the gap that follows the late
+phase.
+
+Each row is ``signoff sim signoff/dacsmoothingfilter.toml clkgen --corner C --samples 3`` on the schematic,
+nominal and mismatch samples 1 to 3 at tt, slow_cold and fast_hot. Attempt 4 ran at slow_cold and fast_hot
+only, on commit 4a4f764 with its line lengths changed in the work tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Lead lines, phase 1 and 2
+     - Guard lines
+     - Lead
+     - Gaps
+   * - clock lines added (commit 4a4f764)
+     - 11.6 um, 12.6 um
+     - 26.2 um
+     - 0.1969 to 0.3714 ns
+     - 0.2142 to 0.6910 ns
+   * - attempt 4
+     - 12.6 um, 13.6 um
+     - 26.5 um
+     - 0.2101 to 0.3891 ns
+     - 0.2048 to 0.6963 ns
+   * - attempt 5 (commit b634e25)
+     - 12.35 um, 13.35 um
+     - 26.5 um
+     - 0.2068 to 0.3847 ns
+     - 0.2083 to 0.6964 ns
+
+Attempt 4 met both rows but left the smallest gap at fast_hot 4.8 ps above its limit, against 10.1 ps for the
+smallest lead. Attempt 5 gives a quarter of a micron of each lead line back, which leaves 6.8 ps on the lead and
+8.3 ps on the gap at fast_hot. The lead row is met at every corner and sample in both load sets, and the gap and
+width rows stay met (widths of at least 11.81 ns). The largest gap, 0.6964 ns in a light copy at slow_cold
+sample 2, runs from an early phase to the next phase and keeps 3.6 ps, the least margin of the clock rows. The
+lead still depends on the output loads, and a lead that does not would widen every one of these margins.

@@ -30,5 +30,5 @@ printed every 0.1 us) the common mode of INT3's virtual ground was 0.2947 V at 0
      - 0.5793 V, 0.5799 V
 
 The figures come from ``signoff sim signoff/dacsmoothingfilter.toml headroom --corner tt,slow_cold,fast_hot``
-on commit afd0562, schematic. With the old start the same corners gave 0.4685 V and 0.4085 V (tt) and 0.5309 V
+on commit afd0562, schematic. With the old start the same corners gave 0.4685 V and 0.4078 V (tt) and 0.5309 V
 and 0.2509 V (slow_cold) for the largest vgs and the smallest tail voltage.

@@ -1,5 +1,5 @@
 * DAC step from minus to plus full scale 0.3 ns after the rising edge at 1 us
-.param vcm={vdd/2} amp=0.4 iscale=1
+.param vcm={vdd/2} amp=0.4
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 10n {vdd})
 vdacp dacp 0 pwl(0 {vcm-amp} 1000.3n {vcm-amp} 1000.8n {vcm+amp})
@@ -21,12 +21,16 @@ bclk clksource 0 v = time < h1 ? v(clk0) : time < h1+hold ? 0 : time < h2 ? v(cl
 rclk clksource clk 50
 
 * bias input and the next stage
-ibias vdd ibias {20u*iscale}
+ibias vdd ibias 20u
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 * trim at code 16, input connected, comparator idle
 xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
+
+* from 5 ns into each judged phase, reltol 1e-3 and chgtol 5e-14 move the error by under a tenth of
+* the 0.1% band from its value at reltol 1e-5 (Simulation time, settling)
+.include $ROOT/benches/filter_tolerance.spice
 
 .control
 save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n)

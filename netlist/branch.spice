@@ -44,8 +44,8 @@ cwbot bot vss 6f
 cwtop top vss 3f
 .ends input_branch
 
-* output padding of INT1 and INT2, top plates on the outputs, bottom plates on vss
+* output padding of INT1, top plates on the outputs, bottom plates on vss
 .subckt padding outp outn vss
-xcp outp vss cap_cmim w=25.8u l=25.8u $ 1.0 pf: holding-phase margin, without slowing the integrating phase
-xcn outn vss cap_cmim w=25.8u l=25.8u
+xcp outp vss cap_cmim w=20u l=20u $ 0.6 pf, the least that holds 70 degrees in the holding phase
+xcn outn vss cap_cmim w=20u l=20u
 .ends padding

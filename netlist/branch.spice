@@ -46,6 +46,6 @@ cwtop top vss 3f
 
 * output padding of INT1, top plates on the outputs, bottom plates on vss
 .subckt padding outp outn vss
-xcp outp vss cap_cmim w=20u l=20u $ 0.6 pf, the least that holds 70 degrees in the holding phase
+xcp outp vss cap_cmim w=20u l=20u $ 0.6 pf keeps 70 degrees of margin holding at slow_cold
 xcn outn vss cap_cmim w=20u l=20u
 .ends padding

@@ -179,3 +179,38 @@ bench was profiled. The cases below come from that reading.
        tenth of its margin; 1e-13 skipped a clock edge and stopped a run (doc/failures/chgtol_clock_edge.rst).
      - doc/simulation_time.rst, with the three settings of every changed bench; the README states the
        sign-off's CPU and wall time with its run.
+   * - R22
+     - The settling measure took the value at the end of the phase window as the final value, so a tail still
+       moving there was never seen. A 1.2 ns step with a 0.3% doublet of 20 ns read 8.6 ns while its error at
+       11 ns is 0.18%. Judged against a held phase, the filter missed by up to 1.9 ns at slow_cold and 85 C.
+     - blocks settling and settling_extracted
+     - The settling benches hold the clock 100 ns in the phase of each integrator's largest step and judge the
+       step against the mean of the hold's last 10 ns, refusing a hold that still moves. Both settling rows run
+       at -20 C and 85 C at each corner. INT1's padding is 0.6 pF of plain MIM and INT2 has none, which lowers
+       each integrating load and keeps at least 70 degrees of margin holding
+       (doc/failures/settling_hidden_tail.rst, three attempts).
+     - tests/test_settling.py (a slow tail must read over 11 ns, a phase window is refused as too short, a hold
+       still moving is refused); the settling and integrator benches at every corner and both temperatures; the
+       crossings record.
+   * - R26
+     - No clock phase carried a wire load, while each reaches three OTAs and the branches across the core.
+     - degrades clock_gap, clock_lead and settling
+     - Estimated lines of 155 fF on each late phase and complement and 110 fF on each early one, in the filter and
+       in the clock bench's filter copies. The lead lines became 12.35 and 13.35 um and the guard lines 26.5 um,
+       and the clock bench resets every measure for each copy and output (doc/failures/clkgen_measure_reuse.rst).
+     - clkgen rows at every corner with seeds 1 to 3, all met; the clock_lead row is off the pending list.
+   * - R27
+     - The finger merge grouped fingers by the unordered pair of nets but summed drain and source junctions by
+       label, so a finger drawn the other way round moved source area onto the drain.
+     - degrades every extracted figure
+     - Each finger's junctions are summed by net in the schematic's drain and source order
+       (doc/failures/finger_merge_junctions.rst).
+     - tests/test_fingers.py asserts the true totals on each side; the reversed-finger cases fail on the old merge.
+   * - R28
+     - The input pair was interdigitated ABAB, its centroids one finger pitch apart, and the fold sinks and loads of
+       the two sides were mirrored about 97 um apart across the trunk.
+     - degrades offset_untrimmed and the trim's margin
+     - The input pair is common-centroid about a dummy unit, and the fold sinks with their CMFB copies and the loads
+       are interdigitated so that each matched pair shares one centroid. The drawing script checks every centroid
+       (doc/failures/interdigitated_fold_lines.rst for the first try).
+     - The drawn core's configuration (DRC, LVS, the dummy-row fault and settling_extracted); doc/layout/ota.png.

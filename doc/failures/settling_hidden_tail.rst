@@ -41,15 +41,23 @@ gain lies at 86 to 106 MHz, under the main loops.
 Raising the whole bias current showed how little current buys: 20% and 40% more input current gave
 11.79 ns and 10.98 ns for INT2 at slow_cold and 85 C, since the input pair is in moderate inversion there.
 
-Attempts, each with the settling bench at slow_cold on the schematic ota:
+Attempts, each with the settling bench at slow_cold:
 
-#. Gain-boost loops at twice their current, the sense and mirror devices twice as wide. INT2 settled in
-   10.33 ns at -20 C and 11.07 ns at 85 C, and the folding-pole ratio fell to 2.49 against 3, because the
-   boost doublet's lag reached the main loop. The same current with the sense devices unchanged gave
-   11.43 ns, and three times the current 12.06 ns, since the denser sense devices pulled the fold nodes
-   towards the sinks' triode edge. Not kept.
+#. Gain-boost loops at twice their current, the sense and mirror devices twice as wide (schematic ota).
+   INT2 settled in 10.33 ns at -20 C and 11.07 ns at 85 C, and the folding-pole ratio fell to 2.49 against
+   3, because the boost doublet's lag reached the main loop. The same current with the sense devices
+   unchanged gave 11.43 ns, and three times the current 12.06 ns, since the denser sense devices pulled the
+   fold nodes towards the sinks' triode edge. Not kept.
 #. The padding on the INT1 and INT2 outputs cut from a 16-unit cint (1.6 pF) to one 1.0 pF cap_cmim a side,
-   bottom plate on vss. Every OTA's integrating load falls from about 2.9 pF to 2.3 pF, while the holding
-   phase keeps at least 72.6 degrees of margin and a folding-pole ratio of 4.2 at slow_cold and fast_hot.
-   INT1, INT2 and INT3 settled in 8.58, 9.82 and 7.47 ns at -20 C and 9.81, 10.31 and 7.30 ns at 85 C.
-   Kept, at no cost in power.
+   bottom plate on vss. On the schematic ota INT2 settled in 9.82 ns at -20 C and 10.31 ns at 85 C, with at
+   least 72.6 degrees of margin holding at slow_cold and fast_hot. On the redrawn ota, extracted, it took
+   11.13 ns and 11.74 ns: the extraction adds about 1.4 ns at 85 C. Not kept.
+#. INT1's padding cut to 0.6 pF and INT2's removed, since INT2's 3.2 pF integrating capacitor alone holds its
+   loop in the holding phase. With the ota extracted the worst integrator settled in 10.21 ns at -20 C and
+   10.44 ns at 85 C, and the stability bench at slow_cold and fast_hot gave at least 70.3 degrees of
+   differential margin, 94.5 degrees common mode, 70.7 degrees on every boost loop and a folding-pole ratio of
+   at least 4.19. Kept, at no cost in power.
+
+A slow tail of about 0.1% of the step with a 5 to 7 ns time constant remains at slow_cold and -20 C, on
+the schematic as well as extracted. Four times the CMFB sense capacitance made INT2 slower, not faster (10.36 ns
+against 9.82 ns on the schematic). The tail's source was not traced.

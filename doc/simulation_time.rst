@@ -477,3 +477,37 @@ The planted CMFB fault reran the startup row at every corner in 165 s, and the d
 took 148 s for its integrator bench at both corners. ``.ci/run`` on a fresh clone of commit 2c4d8a0, where the
 tolerances of those benches come from one included file, printed the same figures and took 10849 CPU seconds
 and 1602 s: 181 CPU minutes and 27 minutes.
+
+Settling against a held phase
+-----------------------------
+
+The settling and integrator benches share one step deck, which holds the clock 100 ns in each judged phase and
+runs to 1.51 us. Its tolerances must resolve a tenth of the 0.1% band, which is 10 uV for INT3's step of about
+96 mV. The deck was run at slow_cold and 85 C with ``signoff sim signoff/dacsmoothingfilter.toml settling
+--corner slow_cold --at temp=85 --schematic`` at three settings, on the netlists of commit 86768b3 with 1.0 pF
+of padding on INT1 and INT2 and the schematic ota. The error difference is the largest difference, in units of
+the band, between the error against time at that setting and at reltol 1e-5, from 5 ns into each judged phase
+to 30 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - settle_ns, INT1, INT2, INT3
+     - Error difference from reltol 1e-5
+     - CPU
+   * - reltol 1e-5
+     - 9.807, 10.31, 7.303 ns
+     -
+     - 531 s
+   * - reltol 1e-4 (the configuration's)
+     - 9.807, 10.31, 7.301 ns
+     - 0.035 of the band at most
+     - about 270 s
+   * - reltol 1e-3, chgtol 5e-14
+     - 9.808, 10.31, 7.304 ns
+     - 0.085 of the band at most (INT1 at 5 ns), 0.006 from 8 ns on
+     - 137 s
+
+The deck takes reltol 1e-3 with chgtol 5e-14 from benches/filter_tolerance.spice, as the other filter transients
+do. CPU is the user time of the whole command on a machine shared with other runs.

@@ -503,7 +503,7 @@ to 30 ns.
    * - reltol 1e-4 (the configuration's)
      - 9.807, 10.31, 7.301 ns
      - 0.035 of the band at most
-     - about 270 s
+     - 270 s (a run at tt of the same deck, from the 541 s of two)
    * - reltol 1e-3, chgtol 5e-14
      - 9.808, 10.31, 7.304 ns
      - 0.085 of the band at most (INT1 at 5 ns), 0.006 from 8 ns on

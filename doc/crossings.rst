@@ -125,3 +125,58 @@ Every figure holds the limit of its row in the sign-off configuration.
 
 No block stopped working or missed a row at a crossing, so no row was added. The narrowest margin is the
 gap at tt_passives_bcs, 0.2001 ns. The runs took 2036 CPU seconds in all. Mismatch samples were not run at the crossings.
+
+Settling at every crossing of process, supply and temperature
+-------------------------------------------------------------
+
+The settling bench, which judges each step against its held phase, was run once at all eight combinations of
+process (ss, ff), supply (1.08 V, 1.32 V) and temperature (-20 C, 85 C), with the ota extracted and nominal
+devices, on the netlists of commit 6368bb6 (0.6 pF of padding on INT1, none on INT2, the clock lines
+loaded). The ss and ff combinations with the passives at wcs and bcs come from the crossings
+slow_cold_high and fast_hot_low (``signoff sim crossings/crossings.toml settling --corner
+slow_cold_high,fast_hot_low --at temp=-20,85``) and the other four from the sign-off corners slow_cold and
+fast_hot at both temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, temperature
+     - INT1
+     - INT2
+     - INT3
+   * - ss, 1.08 V, -20 C
+     - 8.17 ns
+     - 10.21 ns
+     - 8.55 ns
+   * - ss, 1.08 V, 85 C
+     - 9.47 ns
+     - 10.44 ns
+     - 8.23 ns
+   * - ss, 1.32 V, -20 C
+     - 6.94 ns
+     - 7.59 ns
+     - 6.04 ns
+   * - ss, 1.32 V, 85 C
+     - 8.26 ns
+     - 8.87 ns
+     - 7.12 ns
+   * - ff, 1.08 V, -20 C
+     - 6.68 ns
+     - 7.28 ns
+     - 6.33 ns
+   * - ff, 1.08 V, 85 C
+     - 7.97 ns
+     - 8.52 ns
+     - 7.41 ns
+   * - ff, 1.32 V, -20 C
+     - 6.16 ns
+     - 6.65 ns
+     - 5.93 ns
+   * - ff, 1.32 V, 85 C
+     - 7.39 ns
+     - 7.98 ns
+     - 7.09 ns
+
+Low supply with slow devices is the worst case at both temperatures, and the locked settling rows hold it,
+so no crossing was kept as a row of the project's own: the nearest crossing outside the sign-off corners,
+ss at 1.32 V and 85 C, keeps 2.1 ns of margin.

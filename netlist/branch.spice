@@ -44,8 +44,8 @@ cwbot bot vss 6f
 cwtop top vss 3f
 .ends input_branch
 
-* output padding of INT1, top plates on the outputs, bottom plates on vss
-.subckt padding outp outn vss
-xcp outp vss cap_cmim w=20u l=20u $ 0.6 pf keeps 70 degrees of margin holding at slow_cold
-xcn outn vss cap_cmim w=20u l=20u
+* output padding, top plates on the outputs, bottom plates on vss
+.subckt padding outp outn vss params: side=20u
+xcp outp vss cap_cmim w={side} l={side}
+xcn outn vss cap_cmim w={side} l={side}
 .ends padding

@@ -186,9 +186,10 @@ bench was profiled. The cases below come from that reading.
      - blocks settling and settling_extracted
      - The settling benches hold the clock 100 ns in the phase of each integrator's largest step and judge the
        step against the mean of the hold's last 10 ns, refusing a hold that still moves. Both settling rows run
-       at -20 C and 85 C at each corner. INT1's padding is 0.6 pF of plain MIM and INT2 has none, which lowers
-       each integrating load and keeps at least 70 degrees of margin holding
-       (doc/failures/settling_hidden_tail.rst, three attempts).
+       at -20 C and 85 C at each corner. The padding is plain MIM, 0.8 pF on INT1 and 0.3 pF on INT2, which lowers
+       each integrating load and keeps at least 71 degrees of margin holding; the output kick then passes the
+       0.25 V swing budget at tt and fast_hot, which stays listed (doc/failures/settling_hidden_tail.rst, three
+       attempts).
      - tests/test_settling.py (a slow tail must read over 11 ns, a phase window is refused as too short, a hold
        still moving is refused); the settling and integrator benches at every corner and both temperatures; the
        crossings record.

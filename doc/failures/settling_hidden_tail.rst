@@ -55,8 +55,15 @@ Attempts, each with the settling bench at slow_cold:
 #. INT1's padding cut to 0.6 pF and INT2's removed, since INT2's 3.2 pF integrating capacitor alone holds its
    loop in the holding phase. With the ota extracted the worst integrator settled in 10.21 ns at -20 C and
    10.44 ns at 85 C, and the stability bench at slow_cold and fast_hot gave at least 70.3 degrees of
-   differential margin, 94.5 degrees common mode, 70.7 degrees on every boost loop and a folding-pole ratio of
-   at least 4.19. Kept, at no cost in power.
+   differential margin. The thd bench at slow_cold then put INT2's output 0.2545 V above vcmo against the
+   0.25 V swing budget: with so little load, the plate of the next branch kicks the output when it joins at
+   the start of the integrating phase. INT1 at 0.8 pF and INT2 at 0.3 pF (commit 778b800) settle in
+   10.43 ns at -20 C and 10.78 ns at 85 C (INT2, extracted) with at least 71.2 degrees of margin, and
+   hold the swing at slow_cold (0.2476 V), but not at tt (0.2583 V) or fast_hot (0.2707 V, INT1), where
+   the faster switches sharpen the kick. That padding is kept, because settling is a row of the
+   specification and the swing budget is the design's own guard for THD and headroom, which the thd row
+   (-63.2 dB at slow_cold, -71.6 dB at tt, -74.4 dB at fast_hot) and the headroom rows still meet. The
+   output_swing row stays listed as unmet (Output kick past the swing budget).
 
 A slow tail of about 0.1% of the step with a 5 to 7 ns time constant remains at slow_cold and -20 C, on
 the schematic as well as extracted. Four times the CMFB sense capacitance made INT2 slower, not faster (10.36 ns

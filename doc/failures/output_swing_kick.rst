@@ -36,5 +36,5 @@ signal's peak. The thd bench at commit 778b800, ota extracted, gave:
 The kick is sharpest where the switches are fastest. At 1.08 V, where the budget binds, the swing is met.
 At tt and fast_hot the supply is 1.2 V and 1.32 V, and the same peak leaves the output stack more headroom
 than the budget assumes, but the row is held at every corner and is listed as unmet. No attempt to reduce the
-kick itself has been made: the padding that met the budget (1.0 pF on INT2 and more) missed the settling
-row at slow_cold.
+kick itself has been made. The 1.6 pF padding met the budget and missed the settling row by 1.9 ns, and
+1.0 pF on both outputs missed settling by 0.74 ns; the swing was not measured there.

@@ -26,10 +26,11 @@ xiswp swapb swap vdd vss sg13g2_inv_1
 xbdone done done_l vdd vss sg13g2_buf_1
 
 * comparator clock
-* strobe is high for one clock, so the comparator fires on the falling clock edge at the end of ph1
+* strobe is high for one clock, and the delay line's copy of the clock rises about 6 ns into ph1, so
+* the comparator fires once a strobe, while the output is held after the kick and before any phase switches
 xbstb strobe strobe_l vdd vss sg13g2_buf_1
-xiclk clkb clk vdd vss sg13g2_inv_1
-xastb strobeclk strobe clkb vdd vss sg13g2_and2_1
+xiclk late lateb vdd vss sg13g2_inv_1
+xastb strobeclk strobe late vdd vss sg13g2_and2_1
 
 * estimated wiring
 cwtrim4 trim4 vss 10f
@@ -38,4 +39,7 @@ cwtrim2 trim2 vss 10f
 cwtrim1 trim1 vss 10f
 cwtrim0 trim0 vss 10f
 cwstb strobeclk vss 10f
+
+* strobe delay line, last, so that every other instance keeps its mismatch draw
+xdelay clk en lateb vdd vss strobe_delay
 .ends dacsmoothingfilter

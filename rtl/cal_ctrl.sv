@@ -9,8 +9,10 @@ module cal_ctrl (
   output logic       done
 );
 
-  // clocks from an applied trial code to its strobe cycle
+  // clocks from an applied trial code to its strobe cycle; from reset, code 15 is held for
+  // WAIT_START and code 16 for WAIT_MID ahead of the first strobe
   localparam logic [5:0] WAIT_START = 6'd60;
+  localparam logic [5:0] WAIT_MID   = 6'd32;
   localparam logic [5:0] WAIT_SWAP  = 6'd33;
   localparam logic [5:0] WAIT_STEP8 = 6'd28;
   localparam logic [5:0] WAIT_STEP4 = 6'd23;
@@ -18,9 +20,11 @@ module cal_ctrl (
   localparam logic [5:0] WAIT_STEP1 = 6'd13;
   localparam logic [5:0] WAIT_DONE  = 6'd40;
 
-  localparam logic [4:0] CODE_MID = 5'b10000;
+  localparam logic [4:0] CODE_MID   = 5'b10000;
+  localparam logic [4:0] CODE_BELOW = 5'b01111;
 
   typedef enum logic [1:0] {
+    START,
     SEARCH,
     SETTLE,
     FINISHED
@@ -60,8 +64,8 @@ module cal_ctrl (
 
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
-      state      <= SEARCH;
-      trim       <= CODE_MID;
+      state      <= START;
+      trim       <= CODE_BELOW;
       trial_bit  <= CODE_MID;
       count      <= WAIT_START - 6'd1;
       code_first <= 5'd0;
@@ -70,6 +74,18 @@ module cal_ctrl (
       done       <= 1'b0;
     end else begin
       case (state)
+        // codes 15 and 16 sit half an LSB either side of zero trim, so the offsets held at the
+        // end of each wait average to the untrimmed offset; 16 is also the first trial
+        START: begin
+          if (count == 6'd0) begin
+            trim  <= CODE_MID;
+            count <= WAIT_MID - 6'd1;
+            state <= SEARCH;
+          end else begin
+            count <= count - 6'd1;
+          end
+        end
+
         SEARCH: begin
           if (!strobe) begin
             if (count == 6'd0) strobe <= 1'b1;

@@ -13,6 +13,7 @@ from dacsmoothingfilter.coefficients import (
     integrator_coefficients,
     offset_response,
     offset_weights,
+    reading_error,
     poles,
     prewarp,
     response,
@@ -102,6 +103,18 @@ def test_decision_waits_hold_ringing_below_a_quarter_lsb():
 def test_half_the_wait_is_not_enough():
     rows = decision_waits(A, B, waits=(16, 14, 11, 9, 6))
     assert all(row["residue"] > 0.25 or row["largest_after"] > 0.25 for row in rows)
+
+
+def test_held_codes_settle_before_their_reading():
+    assert reading_error(A, B) == pytest.approx(0.019, abs=0.001)
+    assert reading_error(A, B, wait=16) > 0.1
+
+
+def test_reading_window_must_fit():
+    with pytest.raises(ValueError):
+        reading_error(A, B, wait=8, window=16)
+    with pytest.raises(ValueError):
+        reading_error(A, B, wait=500)
 
 
 @pytest.mark.parametrize(

@@ -23,6 +23,11 @@ TRIAL_STEPS_LSB = (16, 8, 4, 2, 1)
 DECISION_WAITS = (33, 28, 23, 18, 13)
 RINGING_LIMIT_LSB = 0.25
 
+# code 16 follows code 15 for this many clocks before the first decision, and the untrimmed
+# offset is read over the last few of them
+HOLD_WAIT = 32
+READING_CLOCKS = 8
+
 
 def _checked_rates(cutoff_hz, clock_hz):
     cutoff_hz = checked_number(cutoff_hz, "cutoff_hz", positive=True)
@@ -250,6 +255,20 @@ def decision_waits(a, b, steps=TRIAL_STEPS_LSB, waits=DECISION_WAITS, limit=RING
     return results
 
 
+def reading_error(a, b, wait=HOLD_WAIT, window=READING_CLOCKS, counts=400):
+    """Largest ringing of a 1-LSB trim step, in LSB, over the window clocks that end at wait."""
+    wait = checked_count(wait, "wait")
+    window = checked_count(window, "window")
+    counts = checked_count(counts, "counts")
+    if window > wait or wait > counts:
+        raise ValueError(f"a window of {window} clocks ending at {wait} does not fit in {counts} clocks")
+    a = _checked_ratio(a, "a")
+    b = _checked_ratio(b, "b")
+    weight3 = offset_weights(a, b)[2]
+    error = offset_response(counts, a, b, (0.0, 0.0, 1.0 / weight3)) - 1.0
+    return float(np.max(np.abs(error[wait - window:wait])))
+
+
 def _first_count_below(ringing, limit):
     above = np.nonzero(ringing >= limit)[0]
     if above.size and above[-1] == ringing.size - 1:
@@ -280,6 +299,7 @@ def design_report(cutoff_hz=CUTOFF_HZ, clock_hz=CLOCK_HZ, integrating_units=INTE
         "ringing_hz": float(abs(np.angle(slow)) / (2.0 * np.pi) * clock_hz),
         "offset_weights": offset_weights(a, b),
         "waits": decision_waits(a, b),
+        "reading_error": reading_error(a, b),
     }
 
 
@@ -312,6 +332,10 @@ def main():
             f"{row['step']:8g}  {row['wait']:4d}  {row['residue']:11.3f}  "
             f"{row['largest_after']:17.3f}  {row['ringing_count']:13d}  {row['envelope_count']:14d}"
         )
+    print(
+        f"code 16 after code 15: largest ringing over clocks {HOLD_WAIT - READING_CLOCKS} to {HOLD_WAIT - 1} "
+        f"= {report['reading_error']:.3f} LSB"
+    )
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from dacsmoothingfilter import coefficients, distortion, noise, settling, spectrum
+from dacsmoothingfilter import coefficients, decisions, distortion, noise, settling, spectrum
 
 # cap_cmim of 8 um square, as in cint
 UNIT_FARAD = 96e-15
@@ -162,7 +162,40 @@ def noise_estimate():
     print(f"noise_uvrms = {total * 1e6:.4g}")
 
 
-BENCHES = {"image": image, "response": response, "thd": thd, "settling": settle, "startup": startup, "noise": noise_estimate}
+def untrimmed():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        held = decisions.read_held(os.path.join(folder, "untrimmed.txt"))
+    except ValueError as error:
+        raise SystemExit(f"post: {error}")
+    for code, offset in held.items():
+        print(f"offset_code{code}_mv = {offset * 1e3:.4g}")
+
+
+def calibration():
+    untrimmed()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        trace = decisions.read_decisions(os.path.join(folder, "decisions.txt"))
+        wrong, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
+        ends = decisions.search_codes(trace["code"], trace["comp"], trace["swap"])
+    except ValueError as error:
+        raise SystemExit(f"post: {error}")
+    # the comparator's threshold lies in the gap that its own decisions leave between the held
+    # outputs decided either way, as its inputs see them; the midpoint is printed as its offset
+    if math.isfinite(low):
+        print(f"threshold_low_mv = {low * 1e3:.4g}")
+    if math.isfinite(high):
+        print(f"threshold_high_mv = {high * 1e3:.4g}")
+    if math.isfinite(low) and math.isfinite(high):
+        print(f"threshold_mv = {(low + high) / 2 * 1e3:.4g}")
+    print(f"wrong_decisions = {wrong}")
+    for end in ends:
+        print(f"search_code = {end}")
+    print(f"average_code = {(ends[0] + ends[1] + 1) // 2}")
+
+
+BENCHES = {"calibration": calibration, "untrimmed": untrimmed, "image": image, "response": response, "thd": thd, "settling": settle, "startup": startup, "noise": noise_estimate}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,0 +1,146 @@
+"""Comparator decisions of the offset calibration, judged against the held filter output."""
+
+import math
+import os
+
+import numpy as np
+
+TRIM_BITS = 5
+DECISION_COLUMNS = ("time", "swap", "code", "comp", "held", "step")
+# the latch regenerates with a time constant of tens of picoseconds, which coarser steps damp out
+LARGEST_STEP_S = 50e-12
+HELD_COLUMNS = ("code", "code_start", "code_end", "offset")
+
+
+def _table(path, columns):
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    rows = []
+    with open(path) as lines:
+        for number, line in enumerate(lines, 1):
+            fields = line.split()
+            if not fields or (number == 1 and fields[0] == columns[0]):
+                continue
+            if len(fields) != len(columns):
+                raise ValueError(f"{path}:{number} has {len(fields)} fields, expected {len(columns)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number} is not numeric: {line.strip()}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}:{number} is not finite: {line.strip()}")
+            rows.append(values)
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def _flags(values, name):
+    values = np.asarray(values, dtype=float)
+    if not np.all((values == 0) | (values == 1)):
+        raise ValueError(f"{name} must be 0 or 1, got {values}")
+    return values.astype(int)
+
+
+def _codes(values):
+    values = np.asarray(values, dtype=float)
+    if not np.all((values == np.round(values)) & (values >= 0) & (values < 2**TRIM_BITS)):
+        raise ValueError(f"trim codes must be whole numbers from 0 to {2**TRIM_BITS - 1}, got {values}")
+    return values.astype(int)
+
+
+def read_decisions(path, largest_step=LARGEST_STEP_S):
+    """Decisions written by the calibration bench: time, swap, trial code, comp, held output (V) and
+    the largest time step over the start of the decision, which must resolve the latch."""
+    table = _table(path, DECISION_COLUMNS)
+    if np.any(np.diff(table["time"]) <= 0):
+        raise ValueError(f"{path}: decision times do not increase, so a strobe was read twice")
+    for index, step in enumerate(table["step"]):
+        if not 0 < step <= largest_step:
+            raise ValueError(
+                f"{path}: decision {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
+                f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
+            )
+    table["swap"] = _flags(table["swap"], "swap")
+    table["comp"] = _flags(table["comp"], "comp")
+    table["code"] = _codes(table["code"])
+    return table
+
+
+def read_held(path, codes=(15, 16)):
+    """Offsets held at the untrimmed codes, each checked to be its code over its whole window."""
+    table = _table(path, HELD_COLUMNS)
+    if list(table["code"]) != list(codes):
+        raise ValueError(f"{path} holds codes {list(table['code'])}, expected {list(codes)}")
+    for name in ("code_start", "code_end"):
+        if not np.array_equal(table[name], table["code"]):
+            raise ValueError(f"{path}: the trim code is {table[name]} at the window edges, not {table['code']}")
+    return dict(zip((int(code) for code in table["code"]), table["offset"]))
+
+
+def comparator_input(held, swap):
+    """The held output as the comparator sees it: swapped, its inputs take the output reversed."""
+    held = np.asarray(held, dtype=float)
+    swap = _flags(swap, "swap")
+    if held.shape != swap.shape or held.ndim != 1:
+        raise ValueError("held and swap must be vectors of one length")
+    if not np.all(np.isfinite(held)):
+        raise ValueError("held outputs must be finite")
+    return np.where(swap == 1, -held, held)
+
+
+def disagreements(held, comp, swap):
+    """Decisions that disagree with the held output, for the best single comparator threshold.
+
+    A decision agrees when comp is 1 exactly for a comparator input above the threshold. The
+    threshold is the comparator's own offset, the one value that every decision shares in both
+    searches, and it is placed where the fewest decisions disagree. Returns the count of those
+    decisions and the bracket (lowest, highest) of inputs within which the threshold lies.
+    """
+    inputs = comparator_input(held, swap)
+    comp = _flags(comp, "comp")
+    if comp.shape != inputs.shape:
+        raise ValueError("comp must have one value for each decision")
+    if inputs.size < 2 or np.all(comp == comp[0]):
+        raise ValueError("the decisions all went one way, so no threshold is bracketed")
+
+    levels = np.unique(inputs)
+    candidates = np.concatenate(([levels[0] - 1.0], (levels[:-1] + levels[1:]) / 2, [levels[-1] + 1.0]))
+    counts = np.array([np.count_nonzero(comp != (inputs > threshold)) for threshold in candidates])
+    best = int(np.argmin(counts))
+    threshold = candidates[best]
+    below = inputs[inputs < threshold]
+    above = inputs[inputs > threshold]
+    low = float(below.max()) if below.size else -math.inf
+    high = float(above.min()) if above.size else math.inf
+    return int(counts[best]), (low, high)
+
+
+def search_codes(code, comp, swap, bits=TRIM_BITS):
+    """End code of the plain and the swapped search, with each trial code checked against the search.
+
+    A trial bit is cleared when comp, read with the swapped sense in the second search, says that
+    the output lies above the comparator's threshold.
+    """
+    code = _codes(code)
+    comp = _flags(comp, "comp")
+    swap = _flags(swap, "swap")
+    if not code.shape == comp.shape == swap.shape:
+        raise ValueError("code, comp and swap must have one value for each decision")
+    expected_swap = np.repeat([0, 1], bits)
+    if code.size != 2 * bits or not np.array_equal(swap, expected_swap):
+        raise ValueError(f"expected {bits} plain then {bits} swapped decisions, got swap {list(swap)}")
+
+    ends = []
+    for start in (0, bits):
+        trial_bit = 1 << (bits - 1)
+        trial = trial_bit
+        for index in range(start, start + bits):
+            if code[index] != trial:
+                raise ValueError(f"decision {index + 1} was made at code {code[index]}, the search gives {trial}")
+            decided = trial & ~trial_bit if comp[index] != swap[index] else trial
+            trial_bit >>= 1
+            trial = decided | trial_bit
+        ends.append(decided)
+    return tuple(ends)

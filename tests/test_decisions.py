@@ -1,0 +1,159 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dacsmoothingfilter.decisions import disagreements, read_decisions, read_held, search_codes
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+# both traces come from one made-up seed: output -2.3 mV + 1.3 mV per code from mid-scale, comparator
+# threshold +0.6 mV; in the second a switching step adds 1 mV to what the comparator reads
+
+
+def trace(name):
+    table = read_decisions(CASES / name)
+    return table["held"], table["comp"], table["swap"]
+
+
+def test_held_trace_agrees_with_one_threshold():
+    wrong, (low, high) = disagreements(*trace("decisions_held.txt"))
+    assert wrong == 0
+    assert low == pytest.approx(0.35e-3)
+    assert high == pytest.approx(0.95e-3)
+
+
+def test_switching_step_is_caught():
+    wrong, _ = disagreements(*trace("decisions_switching_step.txt"))
+    assert wrong == 1
+
+
+def test_swapped_search_needs_the_swapped_sense():
+    held, comp, swap = trace("decisions_held.txt")
+    wrong, _ = disagreements(held, comp, np.zeros_like(swap))
+    assert wrong >= 2
+
+
+def test_threshold_follows_the_sign_of_the_output():
+    held, comp, swap = trace("decisions_held.txt")
+    wrong, (low, high) = disagreements(-held, 1 - comp, swap)
+    assert wrong == 0
+    assert (low, high) == pytest.approx((-0.95e-3, -0.35e-3))
+
+
+def test_order_of_decisions_does_not_matter():
+    for name in ("decisions_held.txt", "decisions_switching_step.txt"):
+        held, comp, swap = trace(name)
+        forward = disagreements(held, comp, swap)
+        backward = disagreements(held[::-1], comp[::-1], swap[::-1])
+        assert forward[0] == backward[0]
+        assert forward[1] == pytest.approx(backward[1])
+
+
+def test_search_end_codes():
+    table = read_decisions(CASES / "decisions_held.txt")
+    assert search_codes(table["code"], table["comp"], table["swap"]) == (17, 16)
+    table = read_decisions(CASES / "decisions_switching_step.txt")
+    assert search_codes(table["code"], table["comp"], table["swap"]) == (16, 16)
+
+
+def test_search_with_a_wrong_trial_code_fails():
+    table = read_decisions(CASES / "decisions_held.txt")
+    code = table["code"].copy()
+    code[3] = 19
+    with pytest.raises(ValueError, match="decision 4"):
+        search_codes(code, table["comp"], table["swap"])
+
+
+def test_search_with_missing_decisions_fails():
+    table = read_decisions(CASES / "decisions_held.txt")
+    with pytest.raises(ValueError, match="plain then"):
+        search_codes(table["code"][:9], table["comp"][:9], table["swap"][:9])
+
+
+def test_one_way_decisions_bracket_nothing():
+    held, _, swap = trace("decisions_held.txt")
+    with pytest.raises(ValueError, match="one way"):
+        disagreements(held, np.ones_like(swap), swap)
+
+
+def test_held_codes():
+    assert read_held(CASES / "untrimmed_held.txt") == pytest.approx({15: -2.95e-3, 16: -1.65e-3})
+
+
+def garbled(tmp_path, name, old, new):
+    text = (CASES / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("0 17 0 -0.00035 2.5e-11", "0 17 0 -0.00035", "fields"),
+        ("1 20 0 0.00355 2.5e-11", "1 20 0 0.00355 4e-10", "400 ps"),
+        ("0 24 1 0.00875 2.5e-11", "0 24 1 0.00875 0", "or none"),
+        ("1 24 0 0.00875", "1 24 2 0.00875", "comp"),
+        ("0 20 1 0.00355", "0 20 1 nan", "finite"),
+        ("0 18 1 0.00095", "0 18 1 0.95m", "numeric"),
+        ("3.13122e-06", "2.40622e-06", "twice"),
+        ("1 20 0", "1 20.5 0", "codes"),
+    ],
+)
+def test_garbled_decisions_fail(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        read_decisions(garbled(tmp_path, "decisions_held.txt", old, new))
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("16 16 16", "16 16 15", "window edges"),
+        ("15 15 15", "14 14 14", "expected"),
+    ],
+)
+def test_garbled_held_codes_fail(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        read_held(garbled(tmp_path, "untrimmed_held.txt", old, new))
+
+
+def test_missing_or_empty_trace_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        read_decisions(tmp_path / "decisions.txt")
+    (tmp_path / "decisions.txt").write_text("time swap code comp held step\n")
+    with pytest.raises(ValueError, match="no rows"):
+        read_decisions(tmp_path / "decisions.txt")
+
+
+def post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT / "python"))
+    return subprocess.run(
+        [sys.executable, str(ROOT / "python" / "post.py"), "calibration"],
+        env=environment, capture_output=True, text=True,
+    )
+
+
+def test_post_prints_the_figures(tmp_path):
+    shutil.copy(CASES / "decisions_switching_step.txt", tmp_path / "decisions.txt")
+    shutil.copy(CASES / "untrimmed_held.txt", tmp_path / "untrimmed.txt")
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "wrong_decisions = 1" in lines
+    assert lines.count("search_code = 16") == 2
+    assert "average_code = 16" in lines
+    assert "offset_code15_mv = -2.95" in lines
+
+
+def test_post_without_a_trace_fails(tmp_path):
+    shutil.copy(CASES / "untrimmed_held.txt", tmp_path / "untrimmed.txt")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "wrong_decisions" not in result.stdout

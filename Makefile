@@ -23,6 +23,17 @@ coefficients:
 calibration-seeds: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
 
+# untrimmed offset of the whole IP on seeds 1 to 8 at every corner, which names the worst seed
+calibration-untrimmed: cosim layout
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim records/records.toml untrimmed --corner $$corner --samples 8 -j $(JOBS) --out build/records/untrimmed/$$corner || exit 1; done
+
+# transistor calibration through the worst seed, make calibration-worst CORNER=slow_cold SEED=5;
+# signoff runs samples 1 to SEED and takes no fewer than 2
+calibration-worst: cosim layout
+	@test -n "$(CORNER)" -a -n "$(SEED)" || { echo "calibration-worst needs CORNER and SEED"; exit 1; }
+	signoff sim signoff/dacsmoothingfilter.toml calibration --corner $(CORNER) --samples $(if $(filter 1,$(SEED)),2,$(SEED)) -j $(JOBS) --out build/records/calibration_worst_$(CORNER)
+
 calibration-dac-full: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at level=1 -j $(JOBS) --out build/records/calibration_dac_full
 
@@ -47,7 +58,7 @@ layout-images:
 	mkdir -p build/layout/tmp
 	TMPDIR=build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
 
-.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full crossings
+.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full calibration-untrimmed calibration-worst crossings
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

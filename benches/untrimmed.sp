@@ -1,0 +1,47 @@
+untrimmed output offset of the whole IP: the calibration deck up to the end of its two held codes
+.include $ROOT/netlist/branch.spice
+.include $ROOT/netlist/filter.spice
+.include $ROOT/netlist/dacsmoothingfilter.spice
+.include $ROOT/benches/harness.spice
+
+* the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
+* level is the held DAC code as a share of full scale, 0 for mid code; a parameter named
+* dac would clash with the dac subcircuit of the harness
+.param vcm={vdd/2} ten=50n level=0
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+vdacp dacp 0 {vcm+0.4*level}
+vdacn dacn 0 {vcm-0.4*level}
+rsourcep dacp inp 1k
+rsourcen dacn inn 1k
+xh clk ibias outp outn vdd 0 harness
+xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
+cwdone done 0 10f
+
+.include $ROOT/benches/filter_tolerance.spice
+
+* the circuit above is the calibration deck's, line for line, so that sample k is the same draw
+
+.control
+save v(outp) v(outn) v(vdd) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
+tran 1n 2.45u uic
+rusage cputime
+let vout = v(outp)-v(outn)
+let half = v(vdd)/2
+let bits = (v(xip.trim4) gt half)*16 + (v(xip.trim3) gt half)*8 + (v(xip.trim2) gt half)*4
+let bits = bits + (v(xip.trim1) gt half)*2 + (v(xip.trim0) gt half)
+
+* the mean of the offsets held at codes 15 and 16, over the same windows as the calibration deck
+echo "code start end offset" > untrimmed.txt
+meas tran code15_start find bits at=1.39u
+meas tran code15_end find bits at=1.59u
+meas tran offset15 avg vout from=1.39u to=1.59u
+meas tran code16_start find bits at=2.19u
+meas tran code16_end find bits at=2.39u
+meas tran offset16 avg vout from=2.19u to=2.39u
+echo "15 $&code15_start $&code15_end $&offset15" >> untrimmed.txt
+echo "16 $&code16_start $&code16_end $&offset16" >> untrimmed.txt
+let untrimmed_mv = abs(offset15 + offset16)/2*1e3
+echo "untrimmed_mv = $&untrimmed_mv"
+.endc
+.end

@@ -23,20 +23,20 @@ cwdone done 0 10f
 * time-step guard, outside the IP: the comparator's latch charges lie below chgtol, and with nothing
 * else switching the simulator stepped over its regeneration 300 to 400 ps at a time, which gear
 * integration damps, so the latch stayed balanced until the phases switched at the end of ph1. These
-* sources put a breakpoint every 80 ps, and steps of 40 ps or less, from 6.2 to 10.2 ns after the
+* sources put a breakpoint every 80 ps, and steps of 40 ps or less, from 6.2 to 12.3 ns after the
 * clock edge of each strobe cycle that the logic's waits give (codes 15 and 16 for 60 and 32 clocks,
 * then 28, 23, 18, 13, and 33 before the swapped search). Each decision's largest step is written
 * beside it and judged by the post step.
-vtick1 tick1 0 pulse(0 1 2406.2n 80p 80p 1p 161p 25)
-vtick2 tick2 tick1 pulse(0 1 3131.2n 80p 80p 1p 161p 25)
-vtick3 tick3 tick2 pulse(0 1 3731.2n 80p 80p 1p 161p 25)
-vtick4 tick4 tick3 pulse(0 1 4206.2n 80p 80p 1p 161p 25)
-vtick5 tick5 tick4 pulse(0 1 4556.2n 80p 80p 1p 161p 25)
-vtick6 tick6 tick5 pulse(0 1 5406.2n 80p 80p 1p 161p 25)
-vtick7 tick7 tick6 pulse(0 1 6131.2n 80p 80p 1p 161p 25)
-vtick8 tick8 tick7 pulse(0 1 6731.2n 80p 80p 1p 161p 25)
-vtick9 tick9 tick8 pulse(0 1 7206.2n 80p 80p 1p 161p 25)
-vtick10 tick10 tick9 pulse(0 1 7556.2n 80p 80p 1p 161p 25)
+vtick1 tick1 0 pulse(0 1 2406.2n 80p 80p 1p 161p 38)
+vtick2 tick2 tick1 pulse(0 1 3131.2n 80p 80p 1p 161p 38)
+vtick3 tick3 tick2 pulse(0 1 3731.2n 80p 80p 1p 161p 38)
+vtick4 tick4 tick3 pulse(0 1 4206.2n 80p 80p 1p 161p 38)
+vtick5 tick5 tick4 pulse(0 1 4556.2n 80p 80p 1p 161p 38)
+vtick6 tick6 tick5 pulse(0 1 5406.2n 80p 80p 1p 161p 38)
+vtick7 tick7 tick6 pulse(0 1 6131.2n 80p 80p 1p 161p 38)
+vtick8 tick8 tick7 pulse(0 1 6731.2n 80p 80p 1p 161p 38)
+vtick9 tick9 tick8 pulse(0 1 7206.2n 80p 80p 1p 161p 38)
+vtick10 tick10 tick9 pulse(0 1 7556.2n 80p 80p 1p 161p 38)
 rtick tick10 0 1k
 
 .control
@@ -72,7 +72,7 @@ echo "untrimmed_mv = $&untrimmed_mv"
 
 * each decision: the held output as the comparator clock rises, the trial code and swap then, comp
 * where the logic reads it, at the next rising clock edge, and the largest time step over the first
-* 1.5 ns of the decision
+* 3 ns of the decision
 let last = length(time) - 1
 let before_last = last - 1
 let step = time[1,$&last] - time[0,$&before_last]
@@ -82,7 +82,7 @@ let strobe = 1
 while strobe le 10
   meas tran fire when v(xip.strobeclk)=$&midlevel rise=$&strobe
   meas tran held find vout at=$&fire
-  let window_end = fire + 1.5n
+  let window_end = fire + 3n
   let largest = vecmax(step*((step_end gt fire) and (step_end le window_end)))
   meas tran trial find bits at=$&fire
   meas tran swapped find v(xip.swap) at=$&fire

@@ -20,7 +20,7 @@ against the held output, as the calibration's decision trace reads it.
      - 15
      - 0.476 mV
      - -3.13 to -1.49 mV
-     - plain search, code 15, output +0.18 mV decided above
+     - plain search, code 14, output -0.98 mV decided below
    * - 2
      - 13, 14
      - 14
@@ -28,7 +28,9 @@ against the held output, as the calibration's decision trace reads it.
      - 0.42 to 1.12 mV
      - plain search, code 14, output -1.56 mV decided above
 
-Seed 2 ends on code 14 with 1.51 mV, the code and offset of the record of commit 8600d2a, whose
+For seed 1 a threshold between -0.98 and 0.18 mV fits every decision but the first of the swapped
+search instead, so the trace counts one wrong decision either way. Seed 2 ends on code 14 with
+1.51 mV, the code and offset of the record of commit 8600d2a, whose
 comparator fired at the end of ph1. Both offsets are within the specification's 3 mV.
 
 Cause

@@ -193,6 +193,37 @@ bench was profiled. The cases below come from that reading.
      - tests/test_settling.py (a slow tail must read over 11 ns, a phase window is refused as too short, a hold
        still moving is refused); the settling and integrator benches at every corner and both temperatures; the
        crossings record.
+   * - R23
+     - Seeds 2 and 4 at slow_cold ended one code below what the rounded average gives from their own nulls. The
+       comparator fired on the falling clock edge, and ph1e, ph1 and ph2 switch 0.3 to 0.8 ns later, inside its
+       decision.
+     - degrades offset_calibrated
+     - The comparator clock comes from an RC delay line (cells/strobe_delay.spice), about 6 ns into ph1 and at
+       least 5 ns before the first switching edge. The calibration bench prints the held output at each strobe
+       and the decision read at the next clock, and judges each against the one threshold that the run's own
+       decisions fit best. The trace found a simulator artefact (doc/failures/comparator_regeneration_stepped_over.rst),
+       now guarded, and at slow_cold one decision a seed still taken against the held output, by the
+       comparator's kick through the swap gates (doc/failures/comparator_kick_through_swap_gates.rst), which is
+       listed.
+     - strobe bench rows at every corner with seeds 1 to 3; calibration_decisions (met at tt, listed at
+       slow_cold); tests/test_decisions.py with a made-to-miss trace; the 8-seed record in doc/records.rst.
+   * - R24
+     - The untrimmed offset was read at code 16, which the half-LSB return makes +0.5 LSB of trim.
+     - misleading offset_untrimmed and worst-seed choice
+     - The logic holds code 15 for 60 clocks and code 16 for 32 before the first decision, and the bench reports
+       the mean of the two held offsets (doc/failures/untrimmed_read_at_code_16.rst). Done moves to 8.525 us.
+     - calibration bench (offset_untrimmed, calibration_time); tests/test_coefficients.py for the ringing over
+       the reading.
+   * - R25
+     - The worst-seed reason said a seed could not be reached, while a seed's whole-IP draw is the same in every
+       bench on the same netlist and --samples s reaches it.
+     - a binding item parked under an inexact reason
+     - records/records.toml holds a short deck with the calibration deck's circuit up to the two held codes.
+       make calibration-untrimmed runs it on seeds 1 to 8 at every corner, and make calibration-worst runs the
+       transistor calibration through the worst seed. The pending reason states only that signoff cannot run
+       one chosen sample alone, and what that costs in CI.
+     - tests/test_decks.py (both decks share the circuit, the records configuration the sign-off's cells and
+       options); doc/records.rst.
    * - R26
      - No clock phase carried a wire load, while each reaches three OTAs and the branches across the core.
      - degrades clock_gap, clock_lead and settling

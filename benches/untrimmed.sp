@@ -24,7 +24,8 @@ cwdone done 0 10f
 
 .control
 save v(outp) v(outn) v(vdd) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
-tran 1n 2.45u uic
+* the run stops before the first strobe at 2.407 us, whose latch needs the calibration deck's step guard
+tran 1n 2.4u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let half = v(vdd)/2

@@ -112,7 +112,9 @@ command that CI (`.ci/run`) calls. One bench at one corner runs with
 `signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt`.
 
 Records outside CI are make targets: `make calibration-seeds` (transistor calibration on seeds 1 to 8 at
-slow_cold), `make calibration-dac-full` (the DAC held at plus full scale at fast_hot) and `make crossings`.
+slow_cold), `make calibration-untrimmed` (the untrimmed offset of the whole IP on seeds 1 to 8 at every corner,
+through records/records.toml), `make calibration-worst CORNER=tt SEED=3` (the transistor calibration through
+a chosen seed), `make calibration-dac-full` (the DAC held at plus full scale at fast_hot) and `make crossings`.
 Their results are in doc/records.rst and doc/crossings.rst. `make layout-images` renders the pictures under
 doc/layout/.
 
@@ -130,6 +132,7 @@ doc/layout/.
 | `tests/` | pytest tests of the Python code, and the planted faults under `tests/faults/` |
 | `signoff/` | sign-off configurations (filter, drawn core), the locked limits and the pending list |
 | `crossings/` | configuration of the crossings outside the sign-off corners |
+| `records/` | configuration of the whole-IP records outside CI, with the sign-off's cells and options |
 | `doc/` | design review, simulation time, records, crossings, noise, layout pictures and notes on design failures |
 
 ## Ports

@@ -1,83 +1,123 @@
 Calibration records
 ===================
 
-Two transistor runs of the whole IP with its logic are too long for CI and are kept as make targets. Both
-ran at commit 8600d2a (tg_top on the top plates and the resized clock generator), with the drawn ota and
-cint extracted and every other cell from its schematic; the tables of the earlier circuits, at commits
-70f4bf3 and 1558ffb, are in the history of this file. A seed of these runs is the same draw as that seed of the sign-off's
-calibration row at the same corner, since both run the same netlist.
+Transistor runs of the whole IP with its logic that are too long for CI are kept as make targets. A seed of
+these runs is the same draw as that seed of the sign-off's calibration row at the same corner, since both run
+the same netlist. The ota and cint are extracted and every other cell comes from its schematic.
 
-Seeds 1 to 8 at slow_cold
--------------------------
+Untrimmed offset on seeds 1 to 8
+--------------------------------
 
-``make calibration-seeds`` runs the calibration bench at slow_cold, where the trim reach is smallest,
-on mismatch seeds 1 to 8 (seeds 1 to 3 are also the sign-off's own). It took 6218 CPU seconds, about
-13 CPU minutes a run, with the other record sharing the 8 cores for its first 15 minutes.
+``make calibration-untrimmed`` runs the calibration deck's circuit up to the end of its two held codes
+(records/records.toml) on seeds 1 to 8 at every corner and prints the mean of the offsets held at codes 15 and
+16. tt ran at commit 80f7ec0, and slow_cold and fast_hot at commit d6642bb, whose deck stops before the first
+strobe; the netlists are those of the sign-off run of commit 5fdeed2. At slow_cold and fast_hot the record's own
+runs of seeds 1 to 3 and 8 had not finished when this page was written, and those cells come from the sign-off
+run, whose calibration deck reads the same windows on the same draws.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - Untrimmed offset
-     - Final code
-     - Offset at done
-     - Offset 0.5 us later
-     - Done after enable
+     - tt
+     - slow_cold
+     - fast_hot
    * - 1
-     - 1.450 mV
-     - 15
-     - 0.486 mV
-     - 0.481 mV
-     - 7.725 us
+     - 0.391 mV
+     - 0.045 mV (sign-off run)
+     - 0.809 mV (sign-off run)
    * - 2
-     - 1.148 mV
-     - 14
-     - 1.510 mV
-     - 1.515 mV
-     - 7.725 us
+     - 0.980 mV
+     - 1.191 mV (sign-off run)
+     - 0.880 mV (sign-off run)
    * - 3
-     - 0.331 mV
-     - 16
-     - 0.385 mV
-     - 0.387 mV
-     - 7.725 us
+     - 1.943 mV
+     - 1.699 mV (sign-off run)
+     - 2.216 mV (sign-off run)
    * - 4
-     - 2.064 mV
-     - 13
-     - 1.770 mV
-     - 1.763 mV
-     - 7.725 us
+     - 0.429 mV
+     - 0.336 mV
+     - 0.551 mV
    * - 5
-     - 0.290 mV
-     - 15
-     - 0.840 mV
-     - 0.841 mV
-     - 7.725 us
+     - 1.071 mV
+     - 1.024 mV
+     - 1.155 mV
    * - 6
-     - 1.441 mV
-     - 14
-     - 1.301 mV
-     - 1.295 mV
-     - 7.725 us
+     - 0.446 mV
+     - 0.325 mV
+     - 0.525 mV
    * - 7
-     - 1.164 mV
-     - 15
-     - 0.033 mV
-     - 0.038 mV
-     - 7.725 us
+     - 0.128 mV
+     - no figure (listed miss)
+     - not finished
    * - 8
-     - 0.573 mV
-     - 16
-     - 0.599 mV
-     - 0.602 mV
-     - 7.725 us
+     - 1.855 mV
+     - not finished
+     - not finished
 
-Every seed is within the 3 mV limit. The largest untrimmed offset of these seeds is 2.06 mV, so the
-searches stay within three codes of mid-scale and the outer codes are not exercised here. They are
-covered by the trim transfer rows at every corner.
+Seed 7 at slow_cold stopped at 56 ns, as en rises, on a time step too small at the input node, so its
+measures failed and it has no figure; this is a listed miss of the record, not traced. Of the seeds with a
+figure, seed 3 has the largest untrimmed offset at every corner, and seed 3 is within the sign-off's own samples
+1 to 3, so the sign-off's calibration row already runs it. Seeds 7 and 8 at slow_cold and fast_hot are not
+known, so the worst of seeds 1 to 8 there is not settled.
+
+Calibration through the worst seed
+----------------------------------
+
+``make calibration-worst CORNER=tt SEED=3`` at commit 80f7ec0 (the netlists of the sign-off run) and the
+sign-off run of commit 5fdeed2 itself gave, for each corner's worst seed with a figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seed
+     - Untrimmed offset
+     - Null of the trim, in codes
+     - Search end codes
+     - Final code
+     - Offset at done and 0.5 us later
+     - Decisions against the held output
+   * - tt, 3
+     - 1.943 mV
+     - 13.99
+     - 14, 13
+     - 14
+     - 0.211, 0.212 mV
+     - 0
+   * - slow_cold, 3
+     - 1.699 mV
+     - 13.95
+     - 14, 13
+     - 14
+     - 0.202, 0.201 mV
+     - 0
+   * - fast_hot, 3
+     - 2.216 mV
+     - 14.04
+     - 14, 13
+     - 14
+     - 0.239, 0.242 mV
+     - 0
+
+The null is where the offsets held at codes 15 and 16 extrapolate to zero. When every decision agrees with the
+held output, each search ends where the rule puts it, so the final code is the rule's code for the seed's own
+null; in these runs none disagreed. On seeds 1 to 3 at every corner the sign-off run took no decision against
+the held output, and the largest calibrated offset was 0.67 mV (slow_cold, seed 1, final code 16 for a null at
+15.47, where the two searches ended at 15 and 16 and the average rounds up).
+
+Seeds 1 to 8 at slow_cold
+-------------------------
+
+``make calibration-seeds`` was not rerun on the present circuit: its runs were stopped unfinished, because
+they would not have ended before the sign-off run and this record were due. The table of commit 8600d2a is in
+the history of this file. Seeds 1 to 3 of it are the sign-off run's above. On an earlier netlist (commit
+b0457b1, before the padding change) seeds 1 and 2 at slow_cold each took one decision against the held output
+(doc/failures/comparator_kick_through_swap_gates.rst); seeds 4 to 8 on the present netlist are not known.
 
 DAC at plus full scale at fast_hot
 ----------------------------------
+
+This record ran at commit 8600d2a, before the strobe, padding and clock-line changes, and was not rerun.
 
 ``make calibration-dac-full`` holds the DAC at plus full scale (0.8 V differential behind the 1 kOhm
 resistors) through the calibration at fast_hot, where the open input switches leak most, on seeds 1 and

@@ -511,3 +511,14 @@ to 30 ns.
 
 The deck takes reltol 1e-3 with chgtol 5e-14 from benches/filter_tolerance.spice, as the other filter transients
 do. CPU is the user time of the whole command on a machine shared with other runs.
+
+The sign-off after the review repairs
+-------------------------------------
+
+``.ci/run`` on a fresh clone of commit 5fdeed2, with an empty HOME, took 13404 CPU seconds and 1929 s of wall
+time for everything, both configurations included: 223 CPU minutes and 32 minutes, against 250 and 40. Niced
+record runs shared the machine at lower priority. In the run of commit 80f7ec0, with the same netlists, the
+calibration bench took 7367 s for its 9 runs (812 s at tt), response 1498 s, thd 1120 s, settling 780 s for
+its 6 runs (123 s at tt, -20 C), clkgen 618 s, startup 565 s, comparator 564 s, image 557 s, headroom 536 s,
+stability 318 s, strobe 85 s for 12 runs, trim 52 s and noise 35 s, each measured from its deck being written to
+its last output.

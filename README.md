@@ -27,66 +27,80 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit faf1c8b, run by `.ci/run` on a fresh clone with an empty
-HOME, unless the row names another run. The ota and cint are simulated from their drawn layouts (Magic's
-capacitance extraction, with the fingers of each device merged), every other cell from its schematic with
-estimated junction and wire loads. Nominal devices, except where a row names mismatch seeds.
+Every figure below comes from `signoff run` at commit 5fdeed2, run by `.ci/run` on a fresh clone with an empty
+HOME, unless the row names another run. The ota is simulated from its drawn layout (Magic's capacitance
+extraction, with the fingers of each device merged), and so are the cint capacitors. Every other cell is
+simulated from its schematic with estimated junction and wire loads, and every clock phase carries an estimated
+line of 155 fF (110 fF for the early phases). Nominal devices, except where a row names mismatch seeds.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.7 dB | 61.7 dB | 61.9 dB | image |
-| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.031 dB | 0.048 dB | response |
-| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.4 dB | 43.5 dB | 43.6 dB | response |
-| attenuation at 9 MHz, held samples 10 ns into each clock (reported) | none | 39.6 dB | 39.6 dB | 39.6 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -72.3 dB | -63.8 dB | -74.0 dB | thd |
-| supply power | at most 6 mW at tt | 5.56 mW | | | response |
-| settling to 0.1%, worst integrator | at most 11 ns | 9.89 ns | 10.23 ns | 9.83 ns | settling |
-| settling to 0.1% on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.23 ns | 9.83 ns | integrator |
-| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.83 us | 0.58 us | startup |
-| phase margin, differential, every OTA in both phases | at least 60 deg | 75.6 deg | 73.7 deg | 75.4 deg | stability |
-| phase margin, common mode | at least 45 deg | 99.3 deg | 93.3 deg | 100.2 deg | stability |
-| phase margin, every gain-boost loop | at least 60 deg | 70.1 deg | 70.1 deg | 70.6 deg | stability |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.7 dB | 61.9 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.030 dB | 0.048 dB | response |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.5 dB | 43.5 dB | 43.6 dB | response |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -71.6 dB | -63.2 dB | -74.4 dB | thd |
+| peak swing a side of every OTA output (missed, listed) | at most 0.25 V | 0.258 V | 0.248 V | 0.271 V | thd |
+| supply power | at most 6 mW at tt | 5.63 mW | | | response |
+| settling to 0.1% against the held phase, worst integrator, -20 C and 85 C | at most 11 ns | 6.18 to 8.97 ns | 8.23 to 10.78 ns | 5.93 to 8.27 ns | settling |
+| the same on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.78 ns | 8.27 ns | integrator |
+| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.80 us | 0.58 us | startup |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 72.9 deg | 71.2 deg | 72.5 deg | stability |
+| phase margin, common mode | at least 45 deg | 99.1 deg | 94.2 deg | 100.4 deg | stability |
+| phase margin, every gain-boost loop | at least 60 deg | 70.5 deg | 70.5 deg | 71.1 deg | stability |
 | OTA DC gain | at least 66 dB | 75.1 dB | 72.8 dB | 76.3 dB | stability |
-| folding pole over unity-gain frequency | at least 3 | 5.78 | 5.37 | 6.16 | stability |
-| input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
+| folding pole over unity-gain frequency | at least 3 | 4.78 | 4.47 | 4.93 | stability |
+| input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.389 V | headroom |
+| input pair tail voltage | at least 0.15 V | 0.409 V | 0.254 V | 0.579 V | headroom |
 | input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
 | branch switch on-resistance, 0.2 V to 0.9 V | at most 600 Ohm | 147 Ohm | 582 Ohm | 80 Ohm | switch |
-| phase widths | at least 11.5 ns | 11.97 ns | 11.83 ns | 12.03 ns | clkgen |
-| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.209 to 0.539 ns | 0.246 to 0.691 ns | 0.202 to 0.469 ns | clkgen |
-| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.242 to 0.290 ns | 0.321 to 0.391 ns | 0.1969 ns (missed, seed 1) | clkgen |
+| phase widths | at least 11.5 ns | 11.98 ns | 11.83 ns | 12.03 ns | clkgen |
+| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.219 to 0.543 ns | 0.265 to 0.696 ns | 0.208 to 0.473 ns | clkgen |
+| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.252 to 0.288 ns | 0.334 to 0.385 ns | 0.207 to 0.236 ns | clkgen |
+| comparator clock after ph1 rises, nominal and seeds 1 to 3 | at least 4 ns | 6.08 ns | 6.29 ns | 5.69 ns | strobe |
+| comparator clock ahead of the first switching edge | at least 3 ns | 5.55 ns | 5.04 ns | 6.12 ns | strobe |
 | comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
-| comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.51 to 0.67 mV over the three corners, the largest at fast_hot | | | comparator |
+| comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.53 mV | 0.51 mV | 0.67 mV | comparator |
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
-| trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.19 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
-| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.02 to 0.75 mV | 0.39 to 1.52 mV | 0.09 to 1.11 mV | calibration |
-| untrimmed output offset, same seeds, at the reset code 16 (reported) | none | 0.70 to 1.39 mV | 0.33 to 1.45 mV | 0.93 to 1.68 mV | calibration |
-| calibration done after enable | at most 10 us | 7.73 us | 7.73 us | 7.73 us | calibration |
-| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 232 uVrms | 208 uVrms | 316 uVrms | noise |
+| trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.18 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
+| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.21 to 0.31 mV | 0.20 to 0.67 mV | 0.007 to 0.24 mV | calibration |
+| decisions against the held output, seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
+| untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 0.39 to 1.94 mV | 0.04 to 1.70 mV | 0.81 to 2.22 mV | calibration |
+| calibration done after enable | at most 10 us | 8.53 us | 8.53 us | 8.53 us | calibration |
+| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 263 uVrms | 239 uVrms | 344 uVrms | noise |
 
-The comparator rows come from the same run; the comparator is unchanged since commit 736443f. The power at fast_hot is
-not judged, since the specification sets the power limit at tt only.
+The power at fast_hot is not judged, since the specification sets the power limit at tt only.
 
-THD is met at every corner since the top plates have a gate of their own, tg_top, with a third of tg's nmos
-(doc/failures/thd_slow_cold_headroom.rst, attempt 3). The early lead of seed 1 at fast_hot misses by 3.1 ps in
-a bench copy with 200 fF on every output, and stays listed in `signoff/pending` after three attempts
-(doc/failures/clkgen_mismatch_window.rst). The noise estimate is pessimistic
-(doc/noise.rst) and the stretch row gates nothing. The drawn core, signoff/dacsmoothingfilter_core.toml, ended
-SIGNOFF PASS in the same clone: DRC clean, LVS matched (ota 61 devices, cint 32), the settling row met and the
-planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
+Settling is judged against the value that the same step reaches with its integrating phase held for 100 ns, so
+a slow tail can no longer pass unseen. Against that measure the filter first missed by up to 1.9 ns at slow
+devices, low supply and 85 C. The padding of the INT1 and INT2 outputs, which holds each OTA's margin in its
+holding phase, was cut from 1.6 pF to 0.8 pF on INT1 and 0.3 pF on INT2, which meets the row at every corner
+and at both ends of the temperature range (doc/failures/settling_hidden_tail.rst, three attempts). On the
+lighter load the branch plate that joins each output at the start of its integrating phase kicks it past the
+0.25 V swing budget at tt and fast_hot, where the supply leaves more headroom than the budget assumes. That row
+stays listed in `signoff/pending` (doc/failures/output_swing_kick.rst). THD stays met at every corner.
 
-The whole `.ci/run` on a fresh clone of commit faf1c8b (empty HOME, machine otherwise idle), with both
-configurations, took 187 CPU minutes and 28 minutes of wall time on 8 cores, within the budget of 250 CPU minutes
-and 40 minutes. The filter transients other than thd run at chgtol 5e-14 as well as reltol 1e-3, where each figure
-at tt moves by less than a tenth of its margin (doc/simulation_time.rst); with it one calibration run takes about
-9 CPU minutes. At fast_hot seed 3 the calibration now ends one code lower than in the run of commit 5626f0a at
-the default chgtol (16 against 17, 1.10 mV against 0.56 mV): code 16 is the reset code, and the offset it leaves
-is the untrimmed one. Which of the comparator's decisions differs between the two runs was not traced. It ended SIGNOFF
-OPEN for the filter, with only the pending rows failing, and SIGNOFF PASS for the drawn core. The same
-`.ci/run` on a fresh clone of commit 2c4d8a0, which only moves the filter transients' tolerances into one included
-file, printed the same figures and took 181 CPU minutes and 27 minutes. Seeds 1 to 8 of the transistor calibration at slow_cold and the calibration with the DAC held at full
-scale at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
-doc/crossings.rst. The real-number model, the logic's own bench and flow, two of the four planted faults and the
-datasheet are not built yet.
+The comparator now fires about 6 ns into ph1, from an RC delay line, where the output is held and no phase
+switches, and the calibration bench checks every decision against the held output. The untrimmed offset is the
+mean of the offsets held at codes 15 and 16 before the first decision, since code 16 alone carries half an LSB
+of trim. The noise estimate is pessimistic (doc/noise.rst) and the stretch row gates nothing.
+
+The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the same clone: DRC clean, LVS
+matched (ota 61 devices, cint 32), the settling row met and the planted dummy-row fault caught. The ota's
+input pair is common-centroid about a dummy unit, and its fold sinks and loads are interdigitated so that
+each matched pair shares one centroid. The ota covers 37415 um2 and the cint 10310 um2.
+
+The whole `.ci/run` on a fresh clone of commit 5fdeed2 (empty HOME), with both configurations, printed
+`140 passed`, SIGNOFF OPEN for the filter with only the pending rows failing and the CMFB fault caught, and
+SIGNOFF PASS for the drawn core. It took 223 CPU minutes and 32 minutes of wall time on 8 cores, within the
+budget of 250 CPU minutes and 40 minutes, while niced record runs of lower priority shared the machine. The
+calibration runs take about 13.6 CPU minutes each (9.3 us of transient with a step guard at each decision). The
+run of commit 80f7ec0 printed the same figures and failed only on the decision row, then still listed as
+pending though met.
+
+The transistor calibration through the worst of seeds 1 to 8 at every corner, seeds 1 to 8 at slow_cold and
+the calibration with the DAC held at full scale at fast_hot are in doc/records.rst, and the block benches at the
+crossings of the specification's ranges in doc/crossings.rst. The real-number model, the logic's own bench and
+flow, two of the four planted faults and the datasheet are not built yet.
 
 ![ota layout](doc/layout/ota.png) ![cint layout](doc/layout/cint.png)
 

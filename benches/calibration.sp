@@ -4,21 +4,7 @@ offset calibration of the whole IP with its logic, with the DAC held at a fixed 
 .include $ROOT/netlist/dacsmoothingfilter.spice
 .include $ROOT/benches/harness.spice
 
-* the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
-* level is the held DAC code as a share of full scale, 0 for mid code; a parameter named
-* dac would clash with the dac subcircuit of the harness
-.param vcm={vdd/2} ten=50n level=0
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
-vdacp dacp 0 {vcm+0.4*level}
-vdacn dacn 0 {vcm-0.4*level}
-rsourcep dacp inp 1k
-rsourcen dacn inn 1k
-xh clk ibias outp outn vdd 0 harness
-xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
-cwdone done 0 10f
-
-.include $ROOT/benches/filter_tolerance.spice
+.include $ROOT/benches/calibration_top.spice
 
 * time-step guard, outside the IP: the comparator's latch charges lie below chgtol, and with nothing
 * else switching the simulator stepped over its regeneration 300 to 400 ps at a time, which gear

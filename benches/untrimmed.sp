@@ -4,23 +4,8 @@ untrimmed output offset of the whole IP: the calibration deck up to the end of i
 .include $ROOT/netlist/dacsmoothingfilter.spice
 .include $ROOT/benches/harness.spice
 
-* the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
-* level is the held DAC code as a share of full scale, 0 for mid code; a parameter named
-* dac would clash with the dac subcircuit of the harness
-.param vcm={vdd/2} ten=50n level=0
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
-vdacp dacp 0 {vcm+0.4*level}
-vdacn dacn 0 {vcm-0.4*level}
-rsourcep dacp inp 1k
-rsourcen dacn inn 1k
-xh clk ibias outp outn vdd 0 harness
-xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
-cwdone done 0 10f
-
-.include $ROOT/benches/filter_tolerance.spice
-
-* the circuit above is the calibration deck's, line for line, so that sample k is the same draw
+* the whole IP as the calibration deck sets it up, so that sample k is the same draw
+.include $ROOT/benches/calibration_top.spice
 
 .control
 save v(outp) v(outn) v(vdd) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)

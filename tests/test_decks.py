@@ -5,10 +5,10 @@ ROOT = Path(__file__).parent.parent
 
 
 def circuit(name):
-    """Element and dot lines up to the tolerances, comments and the title left out; the calibration
-    deck adds its time-step sources after them, which draw no mismatch."""
+    """Element and dot lines up to the shared top, comments and the title left out; the calibration
+    deck adds its time-step sources after it, which draw no mismatch."""
     lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
-    body = lines[: lines.index(".include $ROOT/benches/filter_tolerance.spice") + 1]
+    body = lines[: lines.index(".include $ROOT/benches/calibration_top.spice") + 1]
     return [line for line in body if line.strip() and not line.startswith("*")]
 
 
@@ -23,7 +23,9 @@ def configuration(path):
 
 def test_untrimmed_deck_is_the_calibration_circuit():
     assert circuit("untrimmed.sp") == circuit("calibration.sp")
-    assert any(line.startswith("xip ") for line in circuit("untrimmed.sp"))
+    top = (ROOT / "benches" / "calibration_top.spice").read_text().splitlines()
+    assert any(line.startswith("xip ") for line in top)
+    assert ".include $ROOT/benches/filter_tolerance.spice" in top
 
 
 def test_records_simulate_what_the_sign_off_simulates():

@@ -1,0 +1,21 @@
+* the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
+* level is the held DAC code as a share of full scale, 0 for mid code; a parameter named
+* dac would clash with the dac subcircuit of the harness
+.param vcm={vdd/2} ten=50n level=0
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+vdacp dacp 0 {vcm+0.4*level}
+vdacn dacn 0 {vcm-0.4*level}
+rsourcep dacp inp 1k
+rsourcen dacn inn 1k
+xh clk ibias outp outn vdd 0 harness
+xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
+cwdone done 0 10f
+
+.include $ROOT/benches/filter_tolerance.spice
+
+* time-step guard at the enable edge, outside the IP: at slow_cold, mismatch sample 7 stopped on a
+* time step too small 56.5 ns into the run, while en ramped through the clock generator's, the bias's
+* and the strobe delay's enables. A breakpoint every 80 ps from 50 to 60 ns carries it through.
+vguard guard 0 pulse(0 1 50n 80p 80p 1p 161p 62)
+rguard guard 0 1k

@@ -22,6 +22,7 @@ coefficients:
 # transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own
 calibration-seeds: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
+	PYTHONPATH=python python3 -m dacsmoothingfilter.seed_record build/records/calibration_seeds/spec/calibration
 
 # untrimmed offset of the whole IP on seeds 1 to 8 at every corner, which names the worst seed
 calibration-untrimmed: cosim layout

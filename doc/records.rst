@@ -10,10 +10,10 @@ Untrimmed offset on seeds 1 to 8
 
 ``make calibration-untrimmed`` runs the calibration deck's circuit up to the end of its two held codes
 (records/records.toml) on seeds 1 to 8 at every corner and prints the mean of the offsets held at codes 15 and
-16. tt ran at commit 80f7ec0, and slow_cold and fast_hot at commit d6642bb, whose deck stops before the first
-strobe; the netlists are those of the sign-off run of commit 5fdeed2. At slow_cold and fast_hot the record's own
-runs of seeds 1 to 3 and 8 had not finished when this page was written, and those cells come from the sign-off
-run, whose calibration deck reads the same windows on the same draws.
+16. tt ran at commit 80f7ec0 and fast_hot at commit 3aa8b61, whose calibration decks share one top with a
+time-step guard at the enable edge; both carry the netlists of the sign-off run of commit 5fdeed2. The
+slow_cold column comes from ``make calibration-seeds`` at commit 3aa8b61, whose calibration deck reads the same
+windows on the same draws.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +24,16 @@ run, whose calibration deck reads the same windows on the same draws.
      - fast_hot
    * - 1
      - 0.391 mV
-     - 0.045 mV (sign-off run)
-     - 0.809 mV (sign-off run)
+     - 0.045 mV
+     - 0.809 mV
    * - 2
      - 0.980 mV
-     - 1.191 mV (sign-off run)
-     - 0.880 mV (sign-off run)
+     - 1.191 mV
+     - 0.880 mV
    * - 3
      - 1.943 mV
-     - 1.699 mV (sign-off run)
-     - 2.216 mV (sign-off run)
+     - 1.699 mV
+     - 2.217 mV
    * - 4
      - 0.429 mV
      - 0.336 mV
@@ -48,71 +48,166 @@ run, whose calibration deck reads the same windows on the same draws.
      - 0.525 mV
    * - 7
      - 0.128 mV
-     - no figure (listed miss)
-     - not finished
+     - 0.286 mV
+     - 0.112 mV
    * - 8
      - 1.855 mV
-     - not finished
-     - not finished
+     - 2.121 mV
+     - 1.626 mV
 
-Seed 7 at slow_cold stopped at 56 ns, as en rises, on a time step too small at the input node, so its
-measures failed and it has no figure; this is a listed miss of the record, not traced. Of the seeds with a
-figure, seed 3 has the largest untrimmed offset at every corner, and seed 3 is within the sign-off's own samples
-1 to 3, so the sign-off's calibration row already runs it. Seeds 7 and 8 at slow_cold and fast_hot are not
-known, so the worst of seeds 1 to 8 there is not settled.
+The worst seed is 3 at tt and fast_hot, within the sign-off's own samples 1 to 3, and 8 at slow_cold.
+
+Seed 7 at slow_cold first stopped 56.5 ns into the run, on a time step too small while en ramped through the
+enables of the clock generator, the bias and the strobe delay, in both the untrimmed and the calibration deck.
+The same run passed with the enable ramp moved by 5 ns either way or with the largest step cut to 0.5 ns, so
+the stop was the step control's and not the circuit's. Both decks now put a breakpoint every 80 ps over the
+enable ramp; seeds 1 to 3 gave the same figures to the last printed digit with and without it.
+
+The offset held at code 15 is read in the last 200 ns of its 60 clocks, while the start-up after en has not
+quite died away. On the seven seeds at slow_cold whose searches visit code 15, it reads 0.21 to 0.33 mV above
+the value that the same code holds when the search visits it about 3 us later, while code 16 agrees within
+0.06 mV. The reported untrimmed offset therefore carries 0.10 to 0.17 mV of start-up. It is a reported figure with
+no limit, and the calibration itself reads only the later, settled outputs.
+
+Seeds 1 to 8 at slow_cold
+-------------------------
+
+``make calibration-seeds`` ran the transistor calibration on seeds 1 to 8 at slow_cold at commit 3aa8b61, and
+python/dacsmoothingfilter/seed_record.py set each seed's final code beside the code that the rule gives from
+the seed's own null. The null comes from the outputs held at the codes that the two searches visited, linear
+between them. The threshold is the middle of the gap that the seed's decisions leave between the outputs
+decided either way. The rule's code is the search of each sense run on that transfer against that threshold,
+with the two end codes averaged and rounded half up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Untrimmed offset
+     - Null, in codes
+     - Comparator threshold
+     - Decisions against the held output
+     - Rule's end codes
+     - Rule's code
+     - Final code
+     - Offset after calibration
+   * - 1
+     - 0.045 mV
+     - 15.56
+     - -0.755 mV
+     - 0
+     - 15, 16
+     - 16
+     - 16
+     - 0.673 mV
+   * - 2
+     - 1.191 mV
+     - 16.33
+     - -0.811 mV
+     - 0
+     - 15, 16
+     - 16
+     - 16
+     - 0.538 mV
+   * - 3
+     - 1.699 mV
+     - 14.26
+     - 0.553 mV
+     - 0
+     - 14, 13
+     - 14
+     - 14
+     - 0.202 mV
+   * - 4
+     - 0.336 mV
+     - 15.41
+     - -0.949 mV
+     - 0
+     - 14, 15
+     - 15
+     - 15
+     - 0.499 mV
+   * - 5
+     - 1.024 mV
+     - 16.21
+     - 1.614 mV
+     - 0
+     - 17, 15
+     - 16
+     - 16
+     - 0.335 mV
+   * - 6
+     - 0.325 mV
+     - 15.38
+     - -0.852 mV
+     - 0
+     - 14, 15
+     - 15
+     - 15
+     - 0.401 mV
+   * - 7
+     - 0.286 mV
+     - 15.81
+     - -1.550 mV
+     - 0
+     - 14, 16
+     - 15
+     - 15
+     - 0.909 mV
+   * - 8
+     - 2.121 mV
+     - 16.86
+     - 0.800 mV
+     - 0
+     - 17, 16
+     - 17
+     - 17
+     - 0.053 mV
+
+Every final code is the rule's code, and no decision went against the held output. The offset after
+calibration is the larger of the readings at done and 0.5 us later. The largest, 0.909 mV on seed 7, is the
+rule's own residual: the null lies at 15.81, and the comparator's -1.55 mV threshold, more than an LSB, spreads
+the two searches to 14 and 16, whose average rounds to 15.
 
 Calibration through the worst seed
 ----------------------------------
 
-``make calibration-worst CORNER=tt SEED=3`` at commit 80f7ec0 (the netlists of the sign-off run) and the
-sign-off run of commit 5fdeed2 itself gave, for each corner's worst seed with a figure:
+Each corner's worst seed of the untrimmed record was run through the transistor calibration. Seed 3 at tt ran
+as ``make calibration-worst CORNER=tt SEED=3`` at commit 80f7ec0 and again in the sign-off run of commit
+5fdeed2, with the same figures; seed 3 at fast_hot is the sign-off run of commit 5fdeed2, and seed 8 at
+slow_cold the ``make calibration-seeds`` run above. The figures are those of seed_record.py.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, seed
      - Untrimmed offset
-     - Null of the trim, in codes
-     - Search end codes
+     - Null, in codes
+     - Rule's end codes
      - Final code
-     - Offset at done and 0.5 us later
+     - Offset after calibration
      - Decisions against the held output
    * - tt, 3
      - 1.943 mV
-     - 13.99
+     - 14.24
      - 14, 13
      - 14
-     - 0.211, 0.212 mV
+     - 0.212 mV
      - 0
-   * - slow_cold, 3
-     - 1.699 mV
-     - 13.95
-     - 14, 13
-     - 14
-     - 0.202, 0.201 mV
+   * - slow_cold, 8
+     - 2.121 mV
+     - 16.86
+     - 17, 16
+     - 17
+     - 0.053 mV
      - 0
    * - fast_hot, 3
-     - 2.216 mV
-     - 14.04
+     - 2.217 mV
+     - 14.23
      - 14, 13
      - 14
-     - 0.239, 0.242 mV
+     - 0.242 mV
      - 0
-
-The null is where the offsets held at codes 15 and 16 extrapolate to zero. When every decision agrees with the
-held output, each search ends where the rule puts it, so the final code is the rule's code for the seed's own
-null; in these runs none disagreed. On seeds 1 to 3 at every corner the sign-off run took no decision against
-the held output, and the largest calibrated offset was 0.67 mV (slow_cold, seed 1, final code 16 for a null at
-15.47, where the two searches ended at 15 and 16 and the average rounds up).
-
-Seeds 1 to 8 at slow_cold
--------------------------
-
-``make calibration-seeds`` was not rerun on the present circuit: its runs were stopped unfinished, because
-they would not have ended before the sign-off run and this record were due. The table of commit 8600d2a is in
-the history of this file. Seeds 1 to 3 of it are the sign-off run's above. On an earlier netlist (commit
-b0457b1, before the padding change) seeds 1 and 2 at slow_cold each took one decision against the held output
-(doc/failures/comparator_kick_through_swap_gates.rst); seeds 4 to 8 on the present netlist are not known.
 
 DAC at plus full scale at fast_hot
 ----------------------------------

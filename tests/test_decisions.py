@@ -7,7 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dacsmoothingfilter.decisions import disagreements, read_decisions, read_held, search_codes
+from dacsmoothingfilter.decisions import (
+    disagreements,
+    null_code,
+    read_decisions,
+    read_held,
+    rule_code,
+    search_codes,
+    transfer,
+)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -157,3 +165,22 @@ def test_post_without_a_trace_fails(tmp_path):
     result = post(tmp_path)
     assert result.returncode != 0
     assert "wrong_decisions" not in result.stdout
+
+
+def test_rule_code_from_the_null():
+    table = read_decisions(CASES / "decisions_held.txt")
+    output = transfer(table["code"], table["held"])
+    assert output[17] == pytest.approx(-0.35e-3)
+    assert output[19] == pytest.approx(2.25e-3)
+    assert output[0] == pytest.approx(-1.65e-3 - 16 * 1.3e-3)
+    assert null_code(output) == pytest.approx(17 + 0.35 / 1.3)
+    assert rule_code(output, 0.6e-3) == (17, 16, 17)
+    assert rule_code(output, -0.6e-3) == (16, 17, 17)
+    assert rule_code(output, 2e-3) == (18, 15, 17)
+
+
+def test_rule_code_needs_a_null_and_two_codes():
+    with pytest.raises(ValueError):
+        null_code(np.full(32, 1e-3))
+    with pytest.raises(ValueError):
+        transfer([16, 16], [1e-3, 1e-3])

@@ -144,3 +144,52 @@ def search_codes(code, comp, swap, bits=TRIM_BITS):
             trial = decided | trial_bit
         ends.append(decided)
     return tuple(ends)
+
+
+def transfer(code, held):
+    """Held output at every code, linear between the codes that the searches visited and along the
+    nearest two beyond them. The mean of a code visited twice is taken."""
+    code = _codes(code)
+    held = np.asarray(held, dtype=float)
+    if held.shape != code.shape or not np.all(np.isfinite(held)):
+        raise ValueError("held must hold one finite value for each decision")
+    visited = np.unique(code)
+    if visited.size < 2:
+        raise ValueError("at least two codes must have been visited")
+    means = np.array([held[code == value].mean() for value in visited])
+    every = np.arange(2**TRIM_BITS)
+    table = np.interp(every, visited, means)
+    low = every < visited[0]
+    high = every > visited[-1]
+    table[low] = means[0] + (every[low] - visited[0]) * (means[1] - means[0]) / (visited[1] - visited[0])
+    table[high] = means[-1] + (every[high] - visited[-1]) * (means[-1] - means[-2]) / (visited[-1] - visited[-2])
+    return table
+
+
+def null_code(table):
+    """Fractional code at which the output crosses zero, between the first pair of codes that bracket it."""
+    table = np.asarray(table, dtype=float)
+    signs = np.sign(table)
+    for index in range(table.size - 1):
+        if signs[index] != signs[index + 1] or table[index] == 0:
+            return index + table[index] / (table[index] - table[index + 1])
+    raise ValueError("the output does not cross zero over the trim codes")
+
+
+def rule_code(table, threshold, bits=TRIM_BITS):
+    """End codes of the plain and the swapped search and their average rounded half up, for an output
+    table against one comparator threshold."""
+    table = np.asarray(table, dtype=float)
+    if table.size != 2**bits:
+        raise ValueError(f"the table must hold {2**bits} codes")
+    ends = []
+    for swap in (0, 1):
+        trial_bit = 1 << (bits - 1)
+        trial = trial_bit
+        while trial_bit:
+            comp = int((-table[trial] if swap else table[trial]) > threshold)
+            decided = trial & ~trial_bit if comp != swap else trial
+            trial_bit >>= 1
+            trial = decided | trial_bit
+        ends.append(decided)
+    return ends[0], ends[1], (ends[0] + ends[1] + 1) // 2

@@ -30,7 +30,7 @@ xota1 g1p g1n o1p o1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn
 xc01 g1n g1p o1p o1n 0 cint
 xc11p vcmo o1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xc11n vcmo o1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
-xcl1 o1p o1n 0 padding side=23u
+xcl1 o1p o1n 0 padding_int1
 
 * wiring
 cwg3p g3p 0 5f

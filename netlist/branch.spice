@@ -44,8 +44,16 @@ cwbot bot vss 6f
 cwtop top vss 3f
 .ends input_branch
 
-* output padding, top plates on the outputs, bottom plates on vss
-.subckt padding outp outn vss params: side=20u
-xcp outp vss cap_cmim w={side} l={side}
-xcn outn vss cap_cmim w={side} l={side}
-.ends padding
+* output padding of INT1 and INT2, top plates on the outputs, bottom plates on vss. Less padding lets the
+* outputs kick past the swing budget when a branch plate joins, more holds settling past 11 ns at slow_cold.
+* 0.8 pF a side on INT1
+.subckt padding_int1 outp outn vss
+xcp outp vss cap_cmim w=23u l=23u
+xcn outn vss cap_cmim w=23u l=23u
+.ends padding_int1
+
+* 0.3 pF a side on INT2, since its 3.2 pF integrating capacitor holds the loop by itself
+.subckt padding_int2 outp outn vss
+xcp outp vss cap_cmim w=14u l=14u
+xcn outn vss cap_cmim w=14u l=14u
+.ends padding_int2

@@ -17,8 +17,7 @@ xtien xinn vcmo isolate isolateb vdd vss tg
 * INT1
 xota1 g1p g1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd vss ota
 xc01 g1n g1p v1p v1n vss cint
-* 0.8 pf: less padding lets the outputs kick past the swing budget when a branch plate joins
-xcl1 v1p v1n vss padding side=23u
+xcl1 v1p v1n vss padding_int1
 xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss input_branch
 xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss input_branch
 xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
@@ -28,8 +27,7 @@ xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss branch
 xota2 g2p g2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd vss ota
 xc02a g2n g2p v2p v2n vss cint
 xc02b g2n g2p v2p v2n vss cint
-* 0.3 pf, since the 3.2 pf integrating capacitor holds the loop by itself
-xcl2 v2p v2n vss padding side=14u
+xcl2 v2p v2n vss padding_int2
 xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
 xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd vss branch
 

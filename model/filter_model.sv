@@ -160,7 +160,6 @@ module filter_model (
     real elapsed;
     vout = 0.0;
     forever begin
-      #(STEP);
       #0;
       elapsed = $realtime - phase_start;
       if (!en)
@@ -170,6 +169,7 @@ module filter_model (
       else
         vout = v3 + kick_step * $exp(-elapsed / kicktau3);
       -> updated;
+      #(STEP);
     end
   end
 

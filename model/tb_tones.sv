@@ -31,9 +31,9 @@ module tb_tones;
     if (stop <= 0.0) $fatal(1, "tb_tones: +stop must be positive");
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "tb_tones: cannot write %s", path);
-    #(stop * 1e9);
+    #(stop * 1e9 + 0.5 * 0.1);
     $fclose(fd);
-    $display("samples_written = %0d", $rtoi(stop * 1e10));
+    $display("samples_written = %0d", $rtoi(stop * 1e10) + 1);
     $finish;
   end
 

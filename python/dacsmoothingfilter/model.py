@@ -22,6 +22,7 @@ def run(testbench, params, workdir, plusargs=()):
     params = os.path.abspath(params)
     if not os.path.isfile(params):
         raise FileNotFoundError(params)
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
 
     image = os.path.join(workdir, f"{testbench}.vvp")

@@ -1,0 +1,33 @@
+set results $::env(RESULTS_DIR)
+set platform $::env(PLATFORM_DIR)
+
+define_corners slow fast
+read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_db $results/6_final.odb
+read_sdc $::env(CAL_CTRL_SDC)
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+# unrouted signal nets
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net getSigType] ne "SIGNAL"} continue
+  if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} continue
+  if {[$net getWire] eq "NULL"} {
+    puts "unrouted net [$net getName]"
+    incr unrouted
+  }
+}
+
+set antenna [check_antennas]
+
+foreach corner {slow fast} {
+  report_checks -path_delay max -scenes $corner -group_path_count 1 -format full_clock_expanded -digits 4
+  report_checks -path_delay min -scenes $corner -group_path_count 1 -format full_clock_expanded -digits 4
+}
+
+puts "unrouted_nets = $unrouted"
+puts "antenna_violations = $antenna"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4

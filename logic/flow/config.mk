@@ -31,3 +31,6 @@ export MAKE_TRACKS   = $(LOGIC_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(LOGIC_FLOW)/fastroute.tcl
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# one thread, beside the other benches
+export NUM_CORES = 1

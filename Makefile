@@ -59,6 +59,8 @@ layout-images:
 	mkdir -p build/layout/tmp
 	TMPDIR=build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
 
+include model/model.mk
+
 .PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full calibration-untrimmed calibration-worst crossings
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so

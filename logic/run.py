@@ -7,7 +7,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "logic_params.txt"
 MILLIVOLT = 1e-3
-LSB = 1.25 * MILLIVOLT
+
+
+def trim_step(path):
+    """One LSB of the parameter file's trim table: codes 15 and 16 sit half an LSB either side of zero."""
+    table = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("trim15", "trim16"):
+            table[fields[0]] = float(fields[1])
+    if len(table) != 2:
+        sys.exit(f"{path} lacks trim15 or trim16")
+    return table["trim16"] - table["trim15"]
+
+
+LSB = trim_step(PARAMS)
 
 # offsets and trip points sit on half-LSB points of the trim table, clear of every decision
 CASES = {

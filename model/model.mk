@@ -5,6 +5,7 @@ MODEL_DIR := build/model
 model-multitone model-twotone:
 	@test -n "$(PARAMS)" || { echo "$@ needs PARAMS=path of a params file"; exit 1; }
 	mkdir -p $(MODEL_DIR)/$(@:model-%=%)
-	PYTHONPATH=python python3 -m dacsmoothingfilter.model_spectra $(@:model-%=%) $(PARAMS) $(MODEL_DIR)/$(@:model-%=%) | tee $(MODEL_DIR)/$(@:model-%=%)/figures.txt
+	PYTHONPATH=python python3 -m dacsmoothingfilter.model_spectra $(@:model-%=%) $(PARAMS) $(MODEL_DIR)/$(@:model-%=%) > $(MODEL_DIR)/$(@:model-%=%)/figures.txt
+	cat $(MODEL_DIR)/$(@:model-%=%)/figures.txt
 
 .PHONY: model-multitone model-twotone

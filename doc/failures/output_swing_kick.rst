@@ -38,3 +38,11 @@ At tt and fast_hot the supply is 1.2 V and 1.32 V, and the same peak leaves the 
 than the budget assumes, but the row is held at every corner and is listed as unmet. No attempt to reduce the
 kick itself has been made. The 1.6 pF padding met the budget and missed the settling row by 1.9 ns, and
 1.0 pF on both outputs missed settling by 0.74 ns; the swing was not measured there.
+
+A later trace of INT1 in the thd bench at fast_hot (a scratch copy of the bench's deck at commit 3aa8b61,
+writing both sides of V1) found the peak of 0.268 V at the end of ph2, not at the start of the integrating
+phase. About 0.064 V of it is common mode, which rises in three steps of 0.02 to 0.03 V as ph2e falls, ph2
+falls and ph1 rises, and decays over several nanoseconds through the common-mode loop. The differential
+output moves by 0.035 V at the same edges. Charge injection and clock feedthrough of the switches on the
+output and virtual-ground nodes are the likely source, and the branch plate's differential kick is the
+smaller share. No change has been tried.

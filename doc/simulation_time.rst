@@ -522,3 +522,10 @@ calibration bench took 7367 s for its 9 runs (812 s at tt), response 1498 s, thd
 its 6 runs (123 s at tt, -20 C), clkgen 618 s, startup 565 s, comparator 564 s, image 557 s, headroom 536 s,
 stability 318 s, strobe 85 s for 12 runs, trim 52 s and noise 35 s, each measured from its deck being written to
 its last output.
+
+``.ci/run`` on a fresh clone of commit cba363e, with an empty HOME and nothing else running, took 17516 CPU
+seconds and 2431 s of wall time: 292 CPU minutes and 41 minutes. It adds the logic bench and the flow script
+(about 2 CPU minutes together) and a time-step guard over the enable ramp of the calibration deck. Measured from
+each deck being written to its last output, every bench took 25 to 45% longer than in the run of commit 5fdeed2,
+including image (7.5 to 10.2 minutes over its 3 runs) and clkgen (9.2 to 12.0), whose decks did not change, and
+calibration 115 to 141 minutes over its 9 runs.

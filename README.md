@@ -27,8 +27,8 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit 5fdeed2, run by `.ci/run` on a fresh clone with an empty
-HOME, unless the row names another run. The ota is simulated from its drawn layout (Magic's capacitance
+Every figure below comes from `signoff run` at commit cba363e, run by `.ci/run` on a fresh clone with an empty
+HOME, unless the row names another run. The run of commit 5fdeed2 gave the same figures to at least three digits. The ota is simulated from its drawn layout (Magic's capacitance
 extraction, with the fingers of each device merged), and so are the cint capacitors. Every other cell is
 simulated from its schematic with estimated junction and wire loads, and every clock phase carries an estimated
 line of 155 fF (110 fF for the early phases). Nominal devices, except where a row names mismatch seeds.
@@ -89,13 +89,24 @@ matched (ota 61 devices, cint 32), the settling row met and the planted dummy-ro
 input pair is common-centroid about a dummy unit, and its fold sinks and loads are interdigitated so that
 each matched pair shares one centroid. The ota covers 37415 um2 and the cint 10310 um2.
 
-The whole `.ci/run` on a fresh clone of commit 5fdeed2 (empty HOME), with both configurations, printed
-`140 passed`, SIGNOFF OPEN for the filter with only the pending rows failing and the CMFB fault caught, and
-SIGNOFF PASS for the drawn core. It took 223 CPU minutes and 32 minutes of wall time on 8 cores, within the
-budget of 250 CPU minutes and 40 minutes, while niced record runs of lower priority shared the machine. The
-calibration runs take about 13.6 CPU minutes each (9.3 us of transient with a step guard at each decision). The
-run of commit 80f7ec0 printed the same figures and failed only on the decision row, then still listed as
-pending though met.
+The whole `.ci/run` on a fresh clone of commit cba363e (empty HOME), with both configurations, printed
+`159 passed`, SIGNOFF OPEN for the filter with only the pending rows failing (model_offset and model_agreement,
+whose bench is not built into the configuration yet, and output_swing) and the CMFB fault caught, and SIGNOFF
+PASS for the drawn core. It took 292 CPU minutes and 41 minutes of wall time on 8 cores with nothing else
+running. The run of commit 5fdeed2 had taken 223 CPU minutes and 32 minutes for the same benches, and every
+bench's wall time rose by 25 to 45% between the two runs, including benches whose decks did not change (image,
+clkgen), so the rise lies with the machine rather than the circuit. Against the budget of 350 CPU minutes and 50
+minutes with the model and all four faults, the model bench and its fault still have to fit.
+
+The calibration logic's rows, from the same run:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| self-checking bench around the real-number model, failed checks | none | 0 of 72 checks in 9 cases | logic |
+| outputs unknown after reset, Icarus | none | 0 | logic |
+| routing, DRC and antenna violations, stock OpenROAD flow | none | 0 | flow |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.92 ns | flow |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.095 ns | flow |
 
 The transistor calibration through the worst of seeds 1 to 8 at every corner, seeds 1 to 8 at slow_cold and
 the calibration with the DAC held at full scale at fast_hot are in doc/records.rst, and the block benches at the

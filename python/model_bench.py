@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Command bench of the real-number model: block decks, model parameters, calibration and agreement."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from dacsmoothingfilter import attenuation  # noqa: E402
+
+PLACEHOLDER = "* signoff header and netlist"
+PARAMETER_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+
+# parameters of the block decks of this bench; any other deck must print at least one
+DECK_PARAMETERS = {
+    "ota": ["a1", "a2", "a3", "vos1", "vos2", "vos3"],
+    "trim": [f"trim{code}" for code in range(32)],
+    "comparator": ["vcmp"],
+}
+
+# agreement stimulus: 0.15 V a side per tone, so 0.3 V differential per tone
+REFERENCE_HZ = 1e6
+IMAGE_HZ = 9e6
+TONE_DIFFERENTIAL_V = 0.3
+TONES_STOP = 2.0e-6
+
+# calibration cases of the nominal run: figure name and the plusargs of each case
+UNTRIMMED_BUDGET_V = 0.012
+COMPARATOR_BUDGET_V = 0.006
+FULL_SCALE_V = 0.8
+CASES = [
+    ("forced_offset_mv", [f"vos1={offset:g}", "vos2=0", "vos3=0", f"vcmp={trip:g}"])
+    for offset in (UNTRIMMED_BUDGET_V, -UNTRIMMED_BUDGET_V)
+    for trip in (COMPARATOR_BUDGET_V, -COMPARATOR_BUDGET_V)
+] + [
+    ("dac_full_offset_mv", [f"vin={FULL_SCALE_V:g}"]),
+    ("dac_full_offset_mv", [f"vin={-FULL_SCALE_V:g}"]),
+    ("tone_offset_mv", ["tone_hz=1e6", f"tone_v={FULL_SCALE_V:g}"]),
+    ("recal_offset_mv", ["en_low_at=4e-6", "en_low_for=0.2e-6"]),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def prepare_deck(source, header, netlist, root, target):
+    """Copy a deck with its placeholder line replaced by the header and netlist includes."""
+    source = Path(source)
+    lines = source.read_text().splitlines()
+    if len(lines) < 2 or lines[1].strip() != PLACEHOLDER:
+        raise BenchError(f"{source}: the second line must be '{PLACEHOLDER}'")
+    lines[1] = f".include {header}\n.include {netlist}"
+    text = "\n".join(lines) + "\n"
+    Path(target).write_text(text.replace("$ROOT", str(root)))
+    return Path(target)
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in batch mode and return its output; a crash or an error line fails."""
+    deck = Path(deck)
+    log = Path(folder) / (deck.stem + ".log")
+    settings = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as output:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, env=settings
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if errors:
+        raise BenchError(f"{deck.name}: {errors[0]} (see {log})")
+    return text
+
+
+def parse_parameters(text, source, expected=None):
+    """Every 'name = value' line of a deck's output, as floats; repeats and garbled values fail."""
+    values = {}
+    for line in text.splitlines():
+        match = PARAMETER_LINE.match(line.strip())
+        if not match:
+            continue
+        name, field = match.groups()
+        if name in values:
+            raise BenchError(f"{source}: {name} is printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise BenchError(f"{source}: {name} = {field!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} = {field} is not finite")
+        values[name] = value
+    if not values:
+        raise BenchError(f"{source}: no parameter was printed")
+    missing = [name for name in expected or () if name not in values]
+    if missing:
+        raise BenchError(f"{source}: {', '.join(missing)} not printed")
+    return values
+
+
+def merge(parameters, values, source):
+    for name, value in values.items():
+        if name in parameters:
+            raise BenchError(f"{source}: {name} is printed by another deck too")
+        parameters[name] = value
+
+
+def write_parameters(parameters, path):
+    Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
+
+
+def block_parameters(folder, header, netlist):
+    for name in DECK_PARAMETERS:
+        if not (ROOT / "model" / "decks" / f"{name}.sp").is_file():
+            raise BenchError(f"model/decks/{name}.sp is missing")
+    decks = sorted((ROOT / "model" / "decks").glob("*.sp"))
+    parameters = {}
+    for source in decks:
+        deck = prepare_deck(source, header, netlist, ROOT, folder / source.name)
+        text = run_ngspice(deck, folder)
+        merge(parameters, parse_parameters(text, source.name, DECK_PARAMETERS.get(source.stem)), source.name)
+    return parameters
+
+
+def single(figures, name, source, last=False):
+    values = figures.get(name) or []
+    if not values or (len(values) > 1 and not last):
+        raise BenchError(f"{source}: expected one {name}, got {len(values)}")
+    value = float(values[-1])
+    if not math.isfinite(value):
+        raise BenchError(f"{source}: {name} is not finite")
+    return value
+
+
+def model_run(testbench, parameters_path, folder, plusargs=()):
+    from dacsmoothingfilter import model
+
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return model.run(testbench, str(parameters_path), str(folder), list(plusargs))
+    except Exception as error:
+        raise BenchError(f"{testbench} in {folder}: {error}") from error
+
+
+def agreement(folder, header, netlist, parameters_path):
+    deck = prepare_deck(ROOT / "benches" / "agreement.sp", header, netlist, ROOT, folder / "agreement.sp")
+    run_ngspice(deck, folder)
+    transistor_db = attenuation.file_attenuation_db(folder / "agreement.txt")
+
+    wave = folder / "tones" / "tones.txt"
+    plusargs = [
+        f"f1={REFERENCE_HZ:g}",
+        f"f2={IMAGE_HZ:g}",
+        f"amplitude={TONE_DIFFERENTIAL_V:g}",
+        f"stop={TONES_STOP:g}",
+        f"wave={wave}",
+    ]
+    model_run("tb_tones", parameters_path, folder / "tones", plusargs)
+    model_db = attenuation.file_attenuation_db(wave)
+    print(f"attenuation_db = {model_db:.4f}")
+    print(f"attenuation_transistor_db = {transistor_db:.4f}")
+    print(f"attenuation_error_db = {abs(model_db - transistor_db):.4f}")
+
+
+def calibration_cases(folder, parameters_path):
+    for index, (name, plusargs) in enumerate(CASES):
+        source = f"{name} ({' '.join(plusargs)})"
+        figures = model_run("tb_calibration", parameters_path, folder / f"case{index}", plusargs)
+        # after an en pulse the second calibration is the one judged
+        recalibrated = name == "recal_offset_mv"
+        print(f"{name} = {single(figures, 'offset_mv', source, last=recalibrated):.4f}")
+        if recalibrated:
+            print(f"recal_done_us = {single(figures, 'done_us', source, last=True):.4f}")
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    nominal = not os.environ.get("SIGNOFF_SEED", "")
+
+    parameters = block_parameters(folder, header, netlist)
+    parameters_path = folder / "model_params.txt"
+    write_parameters(parameters, parameters_path)
+
+    figures = model_run("tb_calibration", parameters_path, folder / "calibration")
+    print(f"offset_mv = {single(figures, 'offset_mv', 'tb_calibration'):.4f}")
+    print(f"untrimmed_mv = {single(figures, 'untrimmed_mv', 'tb_calibration'):.4f}")
+
+    if nominal:
+        agreement(folder, header, netlist, parameters_path)
+        calibration_cases(folder, parameters_path)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, ImportError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -68,9 +69,15 @@ def prepare_deck(source, header, netlist, root, target):
     return Path(target)
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(deck, folder):
     """Run one deck in batch mode and return its output; a crash or an error line fails."""
     deck = Path(deck)
+    start = child_seconds()
     log = Path(folder) / (deck.stem + ".log")
     settings = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as output:
@@ -78,6 +85,7 @@ def run_ngspice(deck, folder):
             ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, env=settings
         )
     text = log.read_text(errors="replace")
+    print(f"model bench: {deck.name} took {child_seconds() - start:.1f} CPU s", file=sys.stderr)
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
     errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]

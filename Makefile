@@ -59,9 +59,26 @@ layout-images:
 	mkdir -p build/layout/tmp
 	TMPDIR=build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py build/layout doc/layout
 
+# datasheet curves and table from a finished signoff run, for example
+# make datasheet-plots RUN=build/signoff/dacsmoothingfilter THD=build/runs/thd_sweep
+# MODEL names another run that holds the model bench at every corner; NO_MODEL=1 leaves the model curves out
+datasheet-plots: datasheet-table
+	@test -n "$(THD)" || { echo "$@ needs THD=output folder of make datasheet-thd"; exit 1; }
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 python/datasheet_plots.py $(RUN) --thd $(THD) $(if $(MODEL),--model $(MODEL)) $(if $(filter 1,$(NO_MODEL)),--without-model)
+
+datasheet-table:
+	@test -n "$(RUN)" || { echo "$@ needs RUN=output folder of signoff run"; exit 1; }
+	python3 python/datasheet_table.py $(RUN)
+
+# THD against output amplitude at tt; amp is the sine amplitude a side, so 0.4 gives 0.8 Vpp differential out
+THD_AMPLITUDES ?= 0.1,0.2,0.3,0.35,0.4
+datasheet-thd: cosim layout
+	signoff sim signoff/dacsmoothingfilter.toml thd --corner tt --at amp=$(THD_AMPLITUDES) -j $(JOBS) --out build/runs/thd_sweep
+
 include model/model.mk
 
-.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full calibration-untrimmed calibration-worst crossings
+.PHONY: setup check signoff cosim test coefficients layout layout-images calibration-seeds calibration-dac-full calibration-untrimmed calibration-worst crossings datasheet-plots datasheet-table datasheet-thd
 
 cosim: $(COSIM_DIR)/cal_ctrl_cosim.so
 

@@ -2,7 +2,7 @@
 
 module tb_calibration;
   localparam real PI = 3.141592653589793;
-  localparam real AFTER_DONE = 500.0;
+  localparam real INPUT_SETTLE = 4000.0;
 
   logic clk = 1'b0;
   logic en = 1'b0;
@@ -14,6 +14,7 @@ module tb_calibration;
   real held15, held16, offset_sum;
   int count15, count16, offset_count, calibrations;
   bit first_strobe_seen;
+  bit input_zero = 0;
 
   cal_ctrl logic_block (
     .clk(clk), .en(en), .comp(comp), .trim(trim), .isolate(isolate), .swap(swap), .strobe(strobe), .done(done)
@@ -27,7 +28,7 @@ module tb_calibration;
   always #12.5 clk = ~clk;
 
   always @(dut.updated)
-    vin = level + tone_v * $sin(2.0 * PI * tone_hz * $realtime * 1e-9);
+    vin = input_zero ? 0.0 : level + tone_v * $sin(2.0 * PI * tone_hz * $realtime * 1e-9);
 
   always @(posedge en) begin
     enabled_at = $realtime;
@@ -67,6 +68,10 @@ module tb_calibration;
     $display("done_us = %.6f", ($realtime - enabled_at) * 1e-3);
     $display("final_code = %0d", trim);
 
+    // the offset is read with the input at zero, once the filter has let go of the stimulus
+    // (its slowest pole pair, 184 ns, falls by a factor of over 1e9 in 4 us)
+    input_zero = 1;
+    #(INPUT_SETTLE);
     offset_sum = 0.0;
     offset_count = 0;
     repeat (20) begin

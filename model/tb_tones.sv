@@ -7,7 +7,8 @@ module tb_tones;
   logic en = 1'b1;
   logic comp;
   real vin = 0.0, vout;
-  real f1, f2, amplitude, stop;
+  real f1 = 0.0, f2 = 0.0, amplitude, stop, spacing = 0.0, sum;
+  int count = 0;
   string path;
   int fd;
 
@@ -23,8 +24,14 @@ module tb_tones;
   end
 
   initial begin
-    if (!$value$plusargs("f1=%f", f1)) $fatal(1, "tb_tones: +f1 is required");
-    if (!$value$plusargs("f2=%f", f2)) $fatal(1, "tb_tones: +f2 is required");
+    // either two tones, or count tones at multiples of spacing
+    if ($value$plusargs("count=%d", count)) begin
+      if (count < 1) $fatal(1, "tb_tones: +count must be positive");
+      if (!$value$plusargs("spacing=%f", spacing)) $fatal(1, "tb_tones: +spacing is required with +count");
+    end else begin
+      if (!$value$plusargs("f1=%f", f1)) $fatal(1, "tb_tones: +f1 is required");
+      if (!$value$plusargs("f2=%f", f2)) $fatal(1, "tb_tones: +f2 is required");
+    end
     if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "tb_tones: +amplitude is required");
     if (!$value$plusargs("stop=%f", stop)) $fatal(1, "tb_tones: +stop is required");
     if (!$value$plusargs("wave=%s", path)) $fatal(1, "tb_tones: +wave is required");
@@ -40,6 +47,13 @@ module tb_tones;
   // vin follows the output ticks, so the model samples it 0.1 ns before the end of ph1
   always @(dut.updated) begin
     $fwrite(fd, "%.6e %.9e\n", $realtime * 1e-9, vout);
-    vin = amplitude * ($sin(2.0 * PI * f1 * $realtime * 1e-9) + $sin(2.0 * PI * f2 * $realtime * 1e-9));
+    if (count > 0) begin
+      // Schroeder phases hold the crest factor of the sum near 1.9 (twenty tones)
+      sum = 0.0;
+      for (int k = 1; k <= count; k++)
+        sum += $sin(2.0 * PI * k * spacing * $realtime * 1e-9 + PI * k * (k - 1) / count);
+      vin = amplitude * sum;
+    end else
+      vin = amplitude * ($sin(2.0 * PI * f1 * $realtime * 1e-9) + $sin(2.0 * PI * f2 * $realtime * 1e-9));
   end
 endmodule

@@ -17,12 +17,18 @@ from dacsmoothingfilter import attenuation  # noqa: E402
 PLACEHOLDER = "* signoff header and netlist"
 PARAMETER_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 
-# parameters of the block decks of this bench; any other deck must print at least one
+# parameters of each block deck; ngspice's own lines can take the same form, so only these are read
 DECK_PARAMETERS = {
     "ota": ["a1", "a2", "a3", "vos1", "vos2", "vos3"],
     "trim": [f"trim{code}" for code in range(32)],
     "comparator": ["vcmp"],
+    "settling": ["settle2", "settle3", "tau3", "kick3", "kicktau3"],
+    "settling1": ["settle1"],
 }
+
+# the settling decks print how far the output common mode still drifts when they start measuring
+START_DRIFT = "start_drift_v"
+START_DRIFT_LIMIT_V = 1e-3
 
 # agreement stimulus: 0.15 V a side per tone, so 0.3 V differential per tone
 REFERENCE_HZ = 1e6
@@ -34,16 +40,21 @@ TONES_STOP = 2.0e-6
 UNTRIMMED_BUDGET_V = 0.012
 COMPARATOR_BUDGET_V = 0.006
 FULL_SCALE_V = 0.8
-CASES = [
-    ("forced_offset_mv", [f"vos1={offset:g}", "vos2=0", "vos3=0", f"vcmp={trip:g}"])
-    for offset in (UNTRIMMED_BUDGET_V, -UNTRIMMED_BUDGET_V)
-    for trip in (COMPARATOR_BUDGET_V, -COMPARATOR_BUDGET_V)
-] + [
-    ("dac_full_offset_mv", [f"vin={FULL_SCALE_V:g}"]),
-    ("dac_full_offset_mv", [f"vin={-FULL_SCALE_V:g}"]),
-    ("tone_offset_mv", ["tone_hz=1e6", f"tone_v={FULL_SCALE_V:g}"]),
-    ("recal_offset_mv", ["en_low_at=4e-6", "en_low_for=0.2e-6"]),
+INPUTS = [
+    [f"vin={FULL_SCALE_V:g}"],
+    [f"vin={-FULL_SCALE_V:g}"],
+    ["tone_hz=1e6", f"tone_v={FULL_SCALE_V:g}"],
 ]
+RESTART = ["en_low_at=4e-6", "en_low_for=0.2e-6"]
+CASES = (
+    [
+        ("forced_offset_mv", [f"vos1={offset:g}", "vos2=0", "vos3=0", f"vcmp={trip:g}"])
+        for offset in (UNTRIMMED_BUDGET_V, -UNTRIMMED_BUDGET_V)
+        for trip in (COMPARATOR_BUDGET_V, -COMPARATOR_BUDGET_V)
+    ]
+    + [("dac_full_offset_mv", INPUTS[0]), ("dac_full_offset_mv", INPUTS[1]), ("tone_offset_mv", INPUTS[2])]
+    + [("recal_offset_mv", stimulus + RESTART) for stimulus in INPUTS]
+)
 
 
 class BenchError(Exception):
@@ -94,12 +105,12 @@ def run_ngspice(deck, folder):
     return text
 
 
-def parse_parameters(text, source, expected=None):
-    """Every 'name = value' line of a deck's output, as floats; repeats and garbled values fail."""
+def parse_parameters(text, source, expected):
+    """The expected 'name = value' lines of a deck's output, as floats; repeats and garbled values fail."""
     values = {}
     for line in text.splitlines():
         match = PARAMETER_LINE.match(line.strip())
-        if not match:
+        if not match or match.group(1) not in expected:
             continue
         name, field = match.groups()
         if name in values:
@@ -113,7 +124,7 @@ def parse_parameters(text, source, expected=None):
         values[name] = value
     if not values:
         raise BenchError(f"{source}: no parameter was printed")
-    missing = [name for name in expected or () if name not in values]
+    missing = [name for name in expected if name not in values]
     if missing:
         raise BenchError(f"{source}: {', '.join(missing)} not printed")
     return values
@@ -130,16 +141,33 @@ def write_parameters(parameters, path):
     Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
 
 
+def check_start(drift, source):
+    if abs(drift) > START_DRIFT_LIMIT_V:
+        raise BenchError(
+            f"{source}: the output common mode still drifts {1e3 * drift:.3g} mV over two clocks "
+            f"when the measurement starts (at most {1e3 * START_DRIFT_LIMIT_V:g} mV)"
+        )
+
+
 def block_parameters(folder, header, netlist):
     for name in DECK_PARAMETERS:
         if not (ROOT / "model" / "decks" / f"{name}.sp").is_file():
             raise BenchError(f"model/decks/{name}.sp is missing")
     decks = sorted((ROOT / "model" / "decks").glob("*.sp"))
+    unknown = [source.name for source in decks if source.stem not in DECK_PARAMETERS]
+    if unknown:
+        raise BenchError(f"no parameters are listed for {', '.join(unknown)}")
     parameters = {}
     for source in decks:
         deck = prepare_deck(source, header, netlist, ROOT, folder / source.name)
         text = run_ngspice(deck, folder)
-        merge(parameters, parse_parameters(text, source.name, DECK_PARAMETERS.get(source.stem)), source.name)
+        expected = DECK_PARAMETERS[source.stem]
+        if source.stem.startswith("settling"):
+            values = parse_parameters(text, source.name, expected + [START_DRIFT])
+            check_start(values.pop(START_DRIFT), source.name)
+        else:
+            values = parse_parameters(text, source.name, expected)
+        merge(parameters, values, source.name)
     return parameters
 
 

@@ -83,7 +83,7 @@ def test_frequency_response_matches_time_domain_run():
 
 def test_offset_weights():
     weights = offset_weights(A, B)
-    assert weights == pytest.approx((-1.0, -0.5, -0.5))
+    assert weights == pytest.approx((1.0, 0.5, 0.5))
     for index, weight in enumerate(weights):
         offsets = [0.0, 0.0, 0.0]
         offsets[index] = 1e-3

@@ -64,7 +64,13 @@ def test_repeated_parameter():
 
 def test_deck_that_prints_nothing():
     with pytest.raises(BenchError, match="no parameter"):
-        parse_parameters("No. of Data Rows : 1\n", "settling.sp")
+        parse_parameters("No. of Data Rows : 1\n", "settling.sp", model_bench.DECK_PARAMETERS["settling"])
+
+
+def test_simulator_line_of_the_same_form():
+    text = OTA_LOG + "TEMP = 27.000000 and TNOM = 27.000000\n"
+    assert parse_parameters(text, "ota.sp", OTA_NAMES)["a3"] == 4378.7
+
 
 
 def test_parameter_from_two_decks():
@@ -105,3 +111,11 @@ def test_every_block_deck_has_the_placeholder():
         assert lines[1] == model_bench.PLACEHOLDER
     lines = (model_bench.ROOT / "benches" / "agreement.sp").read_text().splitlines()
     assert lines[1] == model_bench.PLACEHOLDER
+
+
+def test_start_still_drifting():
+    model_bench.check_start(0.4e-3, "settling.sp")
+    with pytest.raises(BenchError, match="still drifts"):
+        model_bench.check_start(2.5e-3, "settling.sp")
+    with pytest.raises(BenchError, match="still drifts"):
+        model_bench.check_start(-2.5e-3, "settling1.sp")

@@ -43,7 +43,7 @@ xtien xinn vcmo isolate isolateb vdd 0 tg
 * INT1
 xota1 x1p x1n v1p v1n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp1 trimn1 vdd 0 ota
 xc01 g1n g1p v1p v1n 0 cint
-xcl1 v1p v1n 0 padding side=23u
+xcl1 v1p v1n 0 padding_int1
 xc11p xinp v1p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 input_branch
 xc11n xinn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 input_branch
 xc21p vcmo v2p g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
@@ -53,7 +53,7 @@ xc21n vcmo v2n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xota2 x2p x2n v2p v2n vbp vbpc vbnc vbn vcmo vcmi ph1 ph1b ph2 ph2b trimp2 trimn2 vdd 0 ota
 xc02a g2n g2p v2p v2n 0 cint
 xc02b g2n g2p v2p v2n 0 cint
-xcl2 v2p v2n 0 padding side=14u
+xcl2 v2p v2n 0 padding_int2
 xc12p v1p outp g2n vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
 xc12n v1n outn g2p vcmi ph2 ph2b ph2e ph2eb ph1 ph1b ph1e ph1eb vdd 0 branch
 

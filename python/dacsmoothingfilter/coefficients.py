@@ -101,12 +101,13 @@ def charge_equations(vin, a, b, offsets=(0.0, 0.0, 0.0)):
 
     INT1 and INT3 integrate in ph2 and INT2 in ph1, with delay-free damping:
 
-        V1[n]     = V1[n-1] + a (Vin[n-1/2] - V1[n] - Vos1) - a (V2[n-1/2] + Vos1)
-        V2[n+1/2] = V2[n-1/2] + b (V1[n] - V3[n] - Vos2)
-        V3[n+1]   = V3[n] + a (V2[n+1/2] - V3[n+1] - Vos3)
+        V1[n]     = V1[n-1] + a (Vin[n-1/2] - V1[n] + Vos1) - a (V2[n-1/2] - Vos1)
+        V2[n+1/2] = V2[n-1/2] + b (V1[n] - V3[n] + Vos2)
+        V3[n+1]   = V3[n] + a (V2[n+1/2] - V3[n+1] + Vos3)
 
-    vin[n] holds Vin[n-1/2]. Each branch capacitor transfers its charge against
-    the offset of its own OTA, so INT1, with two branches, counts Vos1 twice.
+    vin[n] holds Vin[n-1/2]. Each OTA's offset adds to the charge of every branch
+    into it, with the sign that the model and the OTA deck use, so INT1, with two
+    branches, counts Vos1 twice and V3 = Vos1 + (Vos2 + Vos3) / 2 at DC.
     The arrays returned hold V1[n], V2[n+1/2] and V3[n+1].
     """
     if vin is None:
@@ -127,9 +128,9 @@ def charge_equations(vin, a, b, offsets=(0.0, 0.0, 0.0)):
     v3 = np.empty_like(vin)
     state1 = state2 = state3 = 0.0
     for n, sample in enumerate(vin):
-        state1 = (state1 + a * (sample - vos1) - a * (state2 + vos1)) / (1.0 + a)
-        state2 = state2 + b * (state1 - state3 - vos2)
-        state3 = (state3 + a * (state2 - vos3)) / (1.0 + a)
+        state1 = (state1 + a * (sample + vos1) - a * (state2 - vos1)) / (1.0 + a)
+        state2 = state2 + b * (state1 - state3 + vos2)
+        state3 = (state3 + a * (state2 + vos3)) / (1.0 + a)
         v1[n], v2[n], v3[n] = state1, state2, state3
     return v1, v2, v3
 
@@ -203,9 +204,9 @@ def offset_weights(a, b):
     """DC output per unit offset of INT1, INT2 and INT3."""
     a = _checked_ratio(a, "a")
     b = _checked_ratio(b, "b")
-    # V1 + V2 = -2 Vos1, V1 - V3 = Vos2 and V2 - V3 = Vos3 at DC
-    system = np.array([[1.0, 1.0, 0.0], [1.0, 0.0, -1.0], [0.0, 1.0, -1.0]])
-    forcing = np.array([[-2.0, 0.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]])
+    # V1 + V2 = 2 Vos1, V3 - V1 = Vos2 and V3 - V2 = Vos3 at DC
+    system = np.array([[1.0, 1.0, 0.0], [-1.0, 0.0, 1.0], [0.0, -1.0, 1.0]])
+    forcing = np.array([[2.0, 0.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]])
     return tuple(np.linalg.solve(system, forcing)[2])
 
 

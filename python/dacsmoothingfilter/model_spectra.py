@@ -1,4 +1,4 @@
-"""In-band tone sweep and two-tone intermodulation of the real-number model."""
+"""In-band multitone and two-tone intermodulation of the real-number model."""
 
 import argparse
 import math
@@ -8,7 +8,9 @@ import numpy as np
 
 from . import model, spectrum
 
-SWEEP_HZ = (100e3, 250e3, 500e3, 750e3, 1e6, 1.25e6, 1.5e6, 1.75e6, 2e6)
+MULTITONE_COUNT = 20
+MULTITONE_SPACING_HZ = 100e3
+MULTITONE_V = 0.12
 TWO_TONE_HZ = (1.1e6, 1.3e6)
 
 
@@ -22,15 +24,33 @@ def waveform(params, workdir, f1, f2, amplitude, stop):
 
 
 def multitone(params, workdir):
-    # one tone at a time, 0.4 V differential, fitted over 4 us after 2 us of settling
-    reference = None
-    for frequency in SWEEP_HZ:
-        time, vout = waveform(params, workdir, frequency, 0.0, 0.4, 6e-6)
-        magnitude, _ = spectrum.fitted_tone(time, vout, frequency, 2e-6, 6e-6)
-        gain_db = 20 * math.log10(magnitude / 0.4)
-        reference = gain_db if reference is None else reference
-        print(f"gain_{frequency / 1e3:g}k_db = {gain_db:.5g}")
-    print(f"droop_2m_db = {reference - gain_db:.4g}")
+    # twenty tones at multiples of 100 kHz, 0.12 V differential each, a peak near 0.72 V. Two periods
+    # of the spacing (20 us) are fitted after 2 us of settling, so the bins halfway between the tones
+    # are orthogonal to them and carry only what the model adds
+    path = os.path.join(os.path.abspath(workdir), "multitone.txt")
+    model.run(
+        "tb_tones",
+        params,
+        workdir,
+        [f"count={MULTITONE_COUNT}", f"spacing={MULTITONE_SPACING_HZ}", f"amplitude={MULTITONE_V}",
+         "stop=22e-6", f"wave={path}"],
+    )
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        raise RuntimeError(f"{path} has {data.shape} values")
+    time, vout = data[:, 0], data[:, 1]
+    gains = []
+    for index in range(1, MULTITONE_COUNT + 1):
+        frequency = index * MULTITONE_SPACING_HZ
+        magnitude, _ = spectrum.fitted_tone(time, vout, frequency, 2e-6, 22e-6)
+        gains.append(20 * math.log10(magnitude / MULTITONE_V))
+        print(f"gain_{frequency / 1e3:g}k_db = {gains[-1]:.5g}")
+    between = max(
+        spectrum.fitted_tone(time, vout, (index + 0.5) * MULTITONE_SPACING_HZ, 2e-6, 22e-6)[0]
+        for index in range(1, MULTITONE_COUNT)
+    )
+    print(f"droop_2m_db = {gains[0] - gains[-1]:.4g}")
+    print(f"between_tones_db = {20 * math.log10(max(between, 1e-15) / MULTITONE_V):.4g}")
 
 
 def twotone(params, workdir):

@@ -22,8 +22,7 @@ integrating phase settles to is:
 
 The held value at the end of the phase is V* + settle (Vold - V*). Vin is the DAC voltage sampled at the
 end of ph1, replaced by zero while isolate is high. With infinite gain and no offsets these are the
-charge equations of the coefficient script, and the output offset is vos1 + (vos2 + vos3)/2. Note that
-the coefficient script writes the offsets with the opposite sign.
+charge equations of the coefficient script, and the output offset is vos1 + (vos2 + vos3)/2.
 
 Within ph1 the bottom plate of C12 joins the output with V1 on it, while INT3 holds:
 
@@ -69,10 +68,14 @@ them can be overridden by +NAME=VALUE. An unknown or missing name stops the run.
      - comparator trip point at its differential input
      - V
      - model/decks/comparator.sp
-   * - settle1, settle2, settle3
-     - error left at the end of the integrating phase, as a fraction of the step, against a phase held 100 ns
+   * - settle1
+     - error left at the end of INT1's integrating phase, as a fraction of the step, against a phase held 100 ns
      - 1
-     - model/decks/settling.sp (settle2, settle3)
+     - model/decks/settling1.sp
+   * - settle2, settle3
+     - the same for INT2 and INT3
+     - 1
+     - model/decks/settling.sp
    * - tau3
      - area of the output's approach to its ph2 value over the step
      - s
@@ -90,8 +93,123 @@ The settling deck contains INT2 and INT3 as in the filter (ota, cint, padding, t
 the trim DAC at code 16 and the 2 pF loads), with the clock generator, bias and references, and V1 from
 a bench source that steps by 0.3 V. It holds the first ph1 after the step and the fourth ph2 after it
 for 100 ns each. kick3 and kicktau3 are taken from the area and first moment of the output's deviation
-from its held value over that ph1, so that the exponential carries the same area and centroid. settle1
-is not measured yet.
+from its held value over that ph1, so that the exponential carries the same area and centroid. INT1 has
+a deck of its own with its two branches, C21's driven plate on vcmo and a 0.3 V input step, and holds the
+ph2 after the step.
+
+Both settling decks start from the operating point with the clock stopped in ph2. The virtual grounds
+and the common-mode feedback nodes float there, so each gets a conductance to the value it holds in the
+running circuit that exists only at time zero. A first version with INT1 in the same deck started from
+a zero state. At slow_cold the third OTA's load held vcmo and the output common mode away from their
+values for more than 400 ns, and the deck read settle2 = 0.24 and an attenuation 13.9 dB above the
+transistor run. Each deck now prints the drift of its output common mode over the two clocks before the
+measured phase, and the bench fails when it exceeds 1 mV. With the outputs started at the supply the
+settling deck printed a drift of 144 mV at slow_cold and failed.
+
+The model bench
+---------------
+
+``python3 python/model_bench.py`` is the command bench named model. In each run signoff gives it the
+corner's header and the cells' netlist (the ota extracted, the other cells from their schematics), and it
+simulates every deck of model/decks/ through them, writes the parameters to model_params.txt in its run
+folder and runs the calibration of model/tb_calibration.sv with rtl/cal_ctrl.sv in Icarus. It prints
+offset_mv, the output offset read with the input at zero 4 us after done, and untrimmed_mv, the mean
+output at codes 15 and 16 before the first decision. A seeded run draws the mismatch of the block decks
+only. It is a statistically equivalent draw to the whole IP's sample of the same seed, not the same draw,
+so the model's seed 3 and the calibration bench's seed 3 are different circuits.
+
+The nominal run of each corner adds the agreement run and the calibration cases. The agreement run
+simulates benches/agreement.sp, the filter on transistors with 1 MHz and 9 MHz together at 0.15 V a side
+each for 2 us, and model/tb_tones.sv with the same stimulus. Each fits both tones over the last
+microsecond and takes the difference of their gains as the attenuation at 9 MHz.
+The calibration cases are the rows calibration_forced_offsets (INT1's offset at plus and minus 12 mV and
+the comparator's at plus and minus 6 mV), calibration_dac_full_scale, calibration_running_tone,
+calibration_restart and calibration_restart_time (design review R1 and R2).
+
+.. list-table:: ``signoff sim signoff/dacsmoothingfilter.toml model --samples 2`` at commit 76c98fe
+   :header-rows: 1
+
+   * - Corner
+     - Model offset, nominal and seeds 1 and 2
+     - Attenuation, model
+     - Attenuation, transistors
+     - Difference
+     - Forced offsets
+   * - tt
+     - 0.657, 0.606, 0.410 mV
+     - 43.48 dB
+     - 43.36 dB
+     - 0.121 dB
+     - 0.557 to 0.778 mV
+   * - slow_cold
+     - 0.592, 0.242, 0.432 mV
+     - 43.40 dB
+     - 43.23 dB
+     - 0.172 dB
+     - 0.517 to 0.690 mV
+   * - fast_hot
+     - 0.729, 1.001, 0.466 mV
+     - 43.60 dB
+     - 43.48 dB
+     - 0.113 dB
+     - 0.463 to 1.015 mV
+
+The nominal circuit has no offset (untrimmed 0.008 mV), so it ends half an LSB away, at 0.59 to
+0.73 mV. Every DAC, tone and restart case ended at the nominal run's own code and offset, since the input
+is isolated during the search. The second calibration after the en pulse took 8.51 us.
+
+.. list-table:: Parameters of the nominal runs of the same command
+   :header-rows: 1
+
+   * - Corner
+     - a1, a2, a3
+     - settle1
+     - settle2
+     - settle3
+     - tau3
+     - kick3
+     - kicktau3
+     - trim31
+   * - tt
+     - 6136, 6147, 5666
+     - 7.0e-6
+     - 4.8e-5
+     - 4.0e-5
+     - 1.159 ns
+     - 0.1507
+     - 1.187 ns
+     - 20.69 mV
+   * - slow_cold
+     - 4672, 4673, 4347
+     - 1.0e-3
+     - 1.8e-3
+     - 6.1e-4
+     - 1.229 ns
+     - 0.1270
+     - 1.375 ns
+     - 18.63 mV
+   * - fast_hot
+     - 7073, 7155, 6543
+     - 5.6e-6
+     - 3.5e-5
+     - 3.5e-5
+     - 1.152 ns
+     - 0.1546
+     - 1.190 ns
+     - 22.99 mV
+
+A seeded run took 55 to 85 CPU seconds with several runs sharing the machine: settling 30 to 40 s,
+settling1 11 to 16 s, ota 5 to 17 s, trim 5 to 10 s and comparator 2 to 5 s. The nominal run adds the
+transistor agreement run of about 122 s. With kick3 set to zero the tt parameters give 40.15 dB, close
+to the held samples with a one-clock hold, so the kick carries the 3 to 4 dB between the held and the
+whole-waveform attenuation.
+
+Planted fault
+-------------
+
+tests/faults/trim_mirror_ratio.patch draws the MSB current source of the trim DAC with 32 unit fingers
+instead of 16. Codes 15 and 16 then lie 17 LSB apart, where the untrimmed offsets sit, and model_offset
+must fail.
 
 Omissions
 ---------
@@ -101,80 +219,13 @@ injection), noise, the kicks on V1 and V2, the tracking lag of the input sample,
 capacitance of the virtual grounds in the finite-gain terms, and the start-up of bias and common mode.
 The trim code acts as an offset of INT3 at the nominal weight of one half.
 
-Agreement
----------
-
-Each corner compares the transistor response bench (``signoff sim signoff/dacsmoothingfilter.toml
-response``, schematic with the drawn ota and cint, attenuation of the whole waveform at 9 MHz against
-250 kHz) with the model at the same corner, fitted the same way from model/tb_tones.sv with one tone of
-0.4 V differential. The model took settle2, settle3, tau3, kick3 and kicktau3 from the settling deck at
-that corner, the OTA gain from the README's stability row (75.1, 72.8 and 76.3 dB), settle1 as zero and
-ideal offsets and trim.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Transistor
-     - Model
-     - Difference
-     - Model, held samples
-   * - tt
-     - 43.45 dB
-     - 43.59 dB
-     - +0.14 dB
-     - 39.43 dB
-   * - slow_cold
-     - 43.46 dB
-     - 43.41 dB
-     - -0.05 dB
-     - 39.45 dB
-   * - fast_hot
-     - 43.58 dB
-     - 43.81 dB
-     - +0.23 dB
-     - 39.43 dB
-
-.. list-table:: Settling deck, model/decks/settling.sp
-   :header-rows: 1
-
-   * - Corner
-     - settle2
-     - settle3
-     - tau3
-     - kick3
-     - kicktau3
-     - CPU
-   * - tt
-     - 3.3e-6
-     - 9.3e-5
-     - 1.156 ns
-     - 0.1516
-     - 1.189 ns
-     - 55 s
-   * - slow_cold
-     - 5.7e-4
-     - 5.8e-4
-     - 1.224 ns
-     - 0.1366
-     - 1.259 ns
-     - 53 s
-   * - fast_hot
-     - -7.2e-5
-     - 1.6e-4
-     - 1.154 ns
-     - 0.1573
-     - 1.209 ns
-     - 55 s
-
-With the kick removed the model gives 40.2 dB, the held samples with a one-clock hold, so the kick
-carries the 3 to 4 dB between the held and the whole-waveform attenuation.
-
 In-band spectra
 ---------------
 
-``make model-multitone PARAMS=...`` runs one tone at a time from 100 kHz to 2 MHz and ``make
-model-twotone PARAMS=...`` two tones of 0.3 V differential at 1.1 and 1.3 MHz, each writing its figures
-to build/model/. With the tt parameters above the gain is -6.024 dB at 100 kHz, -6.078 dB at 1 MHz and
--9.877 dB at 2 MHz, and the third-order products lie at -128 to -130 dBc, which is the fit's floor,
-since the model is linear.
+``make model-multitone PARAMS=...`` runs twenty tones at multiples of 100 kHz up to 2 MHz, 0.12 V
+differential each with Schroeder phases, and ``make model-twotone PARAMS=...`` two tones of 0.3 V
+differential at 1.1 and 1.3 MHz. Each writes its figures to build/model/. With the tt parameters of the
+run above (build/runs/model_s2/spec/model/tt/model_params.txt) the multitone gave -6.024 dB at 100 kHz,
+-6.078 dB at 1 MHz and -9.876 dB at 2 MHz, and the bins halfway between the tones lay at -134 dB against
+one tone. The two-tone run gave third-order products at -130 and -128 dBc. Both floors are the fit's,
+since the model is linear. Neither result is a failure.

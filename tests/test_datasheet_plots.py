@@ -138,3 +138,19 @@ def test_calibration_faults_fail(tmp_path):
 def test_missing_run_exits_non_zero(tmp_path):
     assert datasheet_plots.main([str(tmp_path / "absent"), "--thd", str(tmp_path), "--out", str(tmp_path / "plots")]) == 1
     assert not (tmp_path / "plots").exists()
+
+
+def test_clock_images(tmp_path):
+    folder = tmp_path / "spec" / "response" / "tt"
+    folder.mkdir(parents=True)
+    tone = lambda t: 0.2 * np.sin(2 * np.pi * 1e6 * t)
+    images = lambda t: 0.2 * (0.02 * np.sin(2 * np.pi * 39e6 * t) + 0.04 * np.sin(2 * np.pi * 41e6 * t))
+    write_wave(folder / "response_1m.txt", [lambda t: tone(t) + images(t)], stop=2e-6, count=40001)
+    lower, upper = datasheet_plots.clock_images(tmp_path, "tt")
+    assert lower == pytest.approx(20 * np.log10(0.02), abs=0.05)
+    assert upper == pytest.approx(20 * np.log10(0.04), abs=0.05)
+
+
+def test_clock_images_without_waveform(tmp_path):
+    with pytest.raises((PlotError, OSError)):
+        datasheet_plots.clock_images(tmp_path, "tt")

@@ -1,0 +1,173 @@
+dacsmoothingfilter datasheet
+============================
+
+.. |run| replace:: the sign-off run of commit 76c98fe (``.ci/run`` on a fresh clone)
+
+dacsmoothingfilter is the transmit-baseband smoothing filter that follows a 10 MS/s DAC on an IHP SG13G2
+radio chip. It is a fully differential, third-order LDI leapfrog switched-capacitor lowpass with a 2 MHz
+cutoff, clocked at 40 MHz, derived from the doubly terminated Butterworth ladder. Its DC gain is 0.5, so a
+1.6 Vpp differential DAC signal gives 0.8 Vpp differential at the output. When enabled, the filter
+isolates its input and trims its own output offset through a 5-bit current DAC in the last integrator,
+using a comparator on the output and a successive-approximation search that runs twice, the second time
+with the comparator's inputs swapped.
+
+Every analog block is a transistor circuit in sg13_lv devices with the kit's cap_cmim and rppd passives.
+The integrator core (ota and cint) is drawn and simulated from its extraction. The calibration logic is
+synthesisable SystemVerilog.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - differential DAC signal, common mode VDD/2 within 30 mV, through 1 kOhm a side
+   * - outp, outn
+     - out
+     - differential output, 0.8 Vpp at full scale, common mode VDD/2
+   * - clk
+     - in
+     - 40 MHz clock, 49.5% to 50.5% duty, 100 ps edges
+   * - en
+     - in
+     - enable; its rising edge starts the calibration, and low powers the filter down and resets the logic
+   * - ibias
+     - in
+     - 20 uA bias current into the pin
+   * - done
+     - out
+     - calibration done; the input is connected from this edge on
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -20 C to 85 C
+   * - Clock
+     - 40 MHz, duty 49.5% to 50.5%
+   * - DAC update
+     - every fourth clock (10 MS/s)
+   * - Source impedance
+     - 1 kOhm a side
+   * - Load
+     - 2 pF a side
+   * - Full scale
+     - 1.6 Vpp differential in, 0.8 Vpp differential out
+
+V1 reaches 0.79 times the input at 2 MHz, so at 1.08 V full scale holds up to about 1.85 MHz before INT1's
+output passes its 0.25 V a side. That limit is the architecture's analysis and has not been swept on the
+transistors. The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C),
+with the settling row also at both ends of the temperature range.
+
+Electrical characteristics
+--------------------------
+
+The table below gives every row of the sign-off with its limit and the worst figure at each corner from
+|run|. Source names the netlist as the sign-off labels it. In every transistor bench of the filter the
+ota and cint are simulated from their extracted layout and the other cells from their schematics, which
+the sign-off labels schematic. Rows named model come from the real-number model with parameters from block
+simulations of the same run. Rows marked stretch are reported without a limit.
+
+.. include:: datasheet_table.rst
+
+The noise figure is an estimate from ``.noise`` in each phase plus kT/C, since ngspice has no periodic
+noise analysis.
+
+.. figure:: plots/response.png
+
+   Gain of the transistor filter at 250 kHz, 1 MHz and 9 MHz (response bench) and of the real-number model
+   swept from 100 kHz to 10 MHz, at each corner, from |run|.
+
+.. figure:: plots/thd_amplitude.png
+
+   THD at 625 kHz against differential output amplitude at tt, from ``signoff sim
+   signoff/dacsmoothingfilter.toml thd --corner tt --at amp=0.1,0.2,0.3,0.35,0.4`` at commit 85dfbf9
+   (``make datasheet-thd``).
+
+Output at the clock rate
+------------------------
+
+The output is a sampled waveform. Within each clock it carries the images of the signal at 40 MHz less
+and plus the tone, and a kick at the start of ph1, when the bottom plate of C12 joins the output with
+INT1's voltage on it, which decays with INT3's recovery (1.2 to 1.4 ns, kicktau3 of the model). A mixer or an anti-alias stage that
+follows must tolerate both. The table gives the images of a 1 MHz tone at half scale (0.4 Vpp differential
+out) against that tone, which scale with the tone, and the largest kick with a 0.8 Vpp differential 9 MHz
+input, all from the response bench of |run|.
+
+.. include:: datasheet_images.rst
+
+Calibration
+-----------
+
+At the rising edge of en the logic resets, asserts isolate (the input switches open and both input plates
+are tied to vcmo) and holds trim code 15 for 60 clocks and code 16 for 32, to let bias, common mode and
+the output settle. It then runs a 5-bit successive-approximation search from the MSB, strobing the
+comparator in the second half of ph1 after each trial bit has settled. A second search repeats the first
+with swap asserted, so the comparator's offset enters both results with opposite signs. The final code is
+the average of the two results rounded half up. done rises 40 clocks after the last decision, about
+8.5 us after en, and isolate falls with it. en low resets the logic, and the next rising edge calibrates
+again.
+
+.. figure:: plots/calibration.png
+
+   Differential output and trim code of one calibration at tt (mismatch sample 1), from |run|.
+
+The code LSB at the output is 1.2 to 1.5 mV over the corners, and the trim spans about plus and minus
+19 to 23 mV, which covers the untrimmed budget of 12 mV plus four comparator sigma. The calibrated offset is
+at most about one LSB, because the comparator resolves the output only as finely as the search's last
+step. The model bench also runs the cases too long for transistors in CI: forced offsets at the ends of
+the budget, the DAC held at either full scale, a running tone, and en pulsed low during the calibration
+(rows calibration_forced_offsets to calibration_restart_time).
+
+Power and area
+--------------
+
+Supply power in operation is the power row of the table, held at tt only. The current with en low has
+not been simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - three ota
+     - 112,246 um2
+     - drawn, 37,415 um2 each from the drawn core's sign-off
+   * - four cint (C01, C02 as two, C03)
+     - 41,238 um2
+     - drawn, 10,310 um2 each from the drawn core's sign-off
+   * - eight branches with their switches, and the padding capacitors
+     - 22,000 um2
+     - estimate, four times the device area
+   * - vref with its decoupling
+     - 11,000 um2
+     - estimate, four times the device area
+   * - bias, clock generator, comparator, strobe delay, trim DAC, input and swap gates
+     - 12,000 um2
+     - estimate, four times the device area
+   * - calibration logic
+     - 9,859 um2
+     - core area of the stock flow at 30% utilization (3,035 um2 of cells)
+   * - total
+     - about 0.21 mm2
+     - before top-level wiring
+
+The device areas are summed from the schematics (gate area, junction area, capacitor and resistor area).
+The drawn ota takes 11.6 times its device area and the drawn cint 5.0 times its capacitor area, so the
+factor of four for the undrawn parts is a floor rather than a bound.

@@ -3,5 +3,5 @@
 * on the early phase it opens first, and its channel charge splits between vcmi and a capacitor whose
 * driven plate still follows the signal through a tg of signal-dependent resistance
 xn a ctl b vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ a third of tg's nmos, a third of its charge; 0.6 v of overdrive at VDD/4 still settles in 10.2 ns at ss -20c
-xp a ctlb b vdd sg13_lv_pmos w=56u l=0.2u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ as in tg: conducts little at VDD/4, its overlap takes back the nmos's clock feedthrough
+xp a ctlb b vdd sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ conducts little at VDD/4; at twice the nmos width its overlap cancels the nmos's channel charge and feedthrough
 .ends tg_top

@@ -45,7 +45,8 @@ cwtop top vss 3f
 .ends input_branch
 
 * output padding of INT1 and INT2, top plates on the outputs, bottom plates on vss. Less padding lets the
-* outputs kick past the swing budget when a branch plate joins, more holds settling past 11 ns at slow_cold.
+* channel charge of the bottom-plate gates kick the outputs past the swing budget as their integrating
+* phase ends, more holds settling past 11 ns at slow_cold.
 * 0.8 pF a side on INT1
 .subckt padding_int1 outp outn vss
 xcp outp vss cap_cmim w=23u l=23u

@@ -40,23 +40,24 @@ c8_hi ph2eb_hi 0 200f
 * the filter's own load, from the gate widths at 2.34 fF a micron of nmos and 2.12 fF a micron of pmos
 * (a tg's 24 um nmos is 56 fF). ph1 drives ten tg gates (the input branch samples through two) and
 * the CMFB switches of the three OTAs, ph2 eight tg gates and the CMFB switches, and each early
-* phase eight tg_top gates, whose nmos is 8 um and pmos 16 um
+* phase eight tg_top gates, whose nmos is 8 um and pmos 16 um, with 0.68 pF of load capacitor on each
+* early complement
 c1_lo_filter ph1_lo_filter 0 620f
 c2_lo_filter ph1b_lo_filter 0 1240f
 c3_lo_filter ph1e_lo_filter 0 150f
-c4_lo_filter ph1eb_lo_filter 0 270f
+c4_lo_filter ph1eb_lo_filter 0 950f
 c5_lo_filter ph2_lo_filter 0 510f
 c6_lo_filter ph2b_lo_filter 0 1000f
 c7_lo_filter ph2e_lo_filter 0 150f
-c8_lo_filter ph2eb_lo_filter 0 270f
+c8_lo_filter ph2eb_lo_filter 0 950f
 c1_hi_filter ph1_hi_filter 0 620f
 c2_hi_filter ph1b_hi_filter 0 1240f
 c3_hi_filter ph1e_hi_filter 0 150f
-c4_hi_filter ph1eb_hi_filter 0 270f
+c4_hi_filter ph1eb_hi_filter 0 950f
 c5_hi_filter ph2_hi_filter 0 510f
 c6_hi_filter ph2b_hi_filter 0 1000f
 c7_hi_filter ph2e_hi_filter 0 150f
-c8_hi_filter ph2eb_hi_filter 0 270f
+c8_hi_filter ph2eb_hi_filter 0 950f
 
 * clock lines across the core, as the filter's estimated wiring
 cw1_lo_filter ph1_lo_filter 0 155f

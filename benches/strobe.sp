@@ -20,11 +20,11 @@ xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clkgen
 cph1 ph1 0 620f
 cph1b ph1b 0 1240f
 cph1e ph1e 0 150f
-cph1eb ph1eb 0 270f
+cph1eb ph1eb 0 950f
 cph2 ph2 0 510f
 cph2b ph2b 0 1000f
 cph2e ph2e 0 150f
-cph2eb ph2eb 0 270f
+cph2eb ph2eb 0 950f
 
 * comparator clock as in the IP top
 xdelay clk en lateb vdd 0 strobe_delay

@@ -56,12 +56,12 @@ xout1e_keep_f_n out1e_t out1e_f vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20
 xout1e_keep_f_p out1e_t out1e_f vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ weak cross pair pulls the two rails into step
 xout1e_pre_t_n out1e_tb out1e_t vss vss sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u $ eight tg_top nmos gates, 0.15 pF
 xout1e_pre_t_p out1e_tb out1e_t vdd vdd sg13_lv_pmos w=5.35u l=0.13u ng=2 as=1.819p ad=1.0165p ps=12.06u pd=6.11u $ eight tg_top nmos gates, 0.15 pF
-xout1e_pre_f_n out1e_fb out1e_f vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
-xout1e_pre_f_p out1e_fb out1e_f vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
+xout1e_pre_f_n out1e_fb out1e_f vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
+xout1e_pre_f_p out1e_fb out1e_f vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
 xout1e_drive_t_n ph1e out1e_tb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top nmos gates, 0.15 pF
 xout1e_drive_t_p ph1e out1e_tb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top nmos gates, 0.15 pF
-xout1e_drive_f_n ph1eb out1e_fb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
-xout1e_drive_f_p ph1eb out1e_fb vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
+xout1e_drive_f_n ph1eb out1e_fb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
+xout1e_drive_f_p ph1eb out1e_fb vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
 xout1_split_n out1_t late1b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first stage, drives both pre-drivers
 xout1_split_p out1_t late1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ first stage, drives both pre-drivers
 xout1_pass_n late1b vdd out1_f vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pass gate matches the split inverter delay
@@ -112,12 +112,12 @@ xout2e_keep_f_n out2e_t out2e_f vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20
 xout2e_keep_f_p out2e_t out2e_f vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ weak cross pair pulls the two rails into step
 xout2e_pre_t_n out2e_tb out2e_t vss vss sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u $ eight tg_top nmos gates, 0.15 pF
 xout2e_pre_t_p out2e_tb out2e_t vdd vdd sg13_lv_pmos w=5.35u l=0.13u ng=2 as=1.819p ad=1.0165p ps=12.06u pd=6.11u $ eight tg_top nmos gates, 0.15 pF
-xout2e_pre_f_n out2e_fb out2e_f vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
-xout2e_pre_f_p out2e_fb out2e_f vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
+xout2e_pre_f_n out2e_fb out2e_f vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
+xout2e_pre_f_p out2e_fb out2e_f vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
 xout2e_drive_t_n ph2e out2e_tb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ eight tg_top nmos gates, 0.15 pF
 xout2e_drive_t_p ph2e out2e_tb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ eight tg_top nmos gates, 0.15 pF
-xout2e_drive_f_n ph2eb out2e_fb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
-xout2e_drive_f_p ph2eb out2e_fb vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ eight tg_top pmos gates, 0.27 pF, at the width sized for 0.95 pF
+xout2e_drive_f_n ph2eb out2e_fb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
+xout2e_drive_f_p ph2eb out2e_fb vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ eight tg_top pmos gates and the load capacitor, 0.95 pF
 xout2_split_n out2_t late2b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first stage, drives both pre-drivers
 xout2_split_p out2_t late2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ first stage, drives both pre-drivers
 xout2_pass_n late2b vdd out2_f vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pass gate matches the split inverter delay

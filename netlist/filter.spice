@@ -79,4 +79,9 @@ cwph1e ph1e vss 110f
 cwph1eb ph1eb vss 110f
 cwph2e ph2e vss 110f
 cwph2eb ph2eb vss 110f
+
+* early complement loads. each early complement drives eight tg_top pmos gates of 0.27 pF, and these
+* 0.68 pF bring it back to the 0.95 pF that the clock generator's gaps and leads were set with
+xcph1eb ph1eb vss cap_cmim w=21.3u l=21.3u
+xcph2eb ph2eb vss cap_cmim w=21.3u l=21.3u
 .ends filter

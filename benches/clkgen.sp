@@ -40,7 +40,8 @@ c8_hi ph2eb_hi 0 200f
 * the filter's own load, from the gate widths at 2.34 fF a micron of nmos and 2.12 fF a micron of pmos
 * (a tg's 24 um nmos is 56 fF). ph1 drives ten tg gates (the input branch samples through two) and
 * the CMFB switches of the three OTAs, ph2 eight tg gates and the CMFB switches, and each early
-* phase eight tg_top gates, whose nmos is 8 um
+* phase eight tg_top gates, whose nmos is 8 um and pmos 16 um, with 0.68 pF of load capacitor on each
+* early complement
 c1_lo_filter ph1_lo_filter 0 620f
 c2_lo_filter ph1b_lo_filter 0 1240f
 c3_lo_filter ph1e_lo_filter 0 150f

@@ -141,7 +141,9 @@ slow_cold), `make calibration-untrimmed` (the untrimmed offset of the whole IP o
 through records/records.toml), `make calibration-worst CORNER=tt SEED=3` (the transistor calibration through
 a chosen seed), `make calibration-dac-full` (the DAC held at plus full scale at fast_hot) and `make crossings`.
 Their results are in doc/records.rst and doc/crossings.rst. `make layout-images` renders the pictures under
-doc/layout/.
+doc/layout/. `make model-multitone PARAMS=...` and `make model-twotone PARAMS=...` run the long in-band spectra
+on the model (doc/model.rst), and `make datasheet-thd` and `make datasheet-plots RUN=... THD=...` remake the
+datasheet's THD sweep, plots and tables (doc/datasheet.rst).
 
 ## Contents
 
@@ -151,14 +153,18 @@ doc/layout/.
 | `netlist/` | switched-capacitor branches, filter and the IP top with the logic |
 | `layout/` | drawing script of the integrator core (ota and cint) on klayout.db, and the extraction configuration |
 | `rtl/` | calibration logic and its d_cosim wrapper |
+| `logic/` | the logic's self-checking bench, reset test and stock OpenROAD flow script |
+| `model/` | real-number SystemVerilog model of the filter, its testbenches and the block decks that give its parameters |
 | `benches/` | ngspice testbenches, one for each row of the specification |
 | `python/dacsmoothingfilter/` | coefficient synthesis, settling extraction, tone, THD and noise estimate, finger merge of the extraction |
 | `python/post.py` | figures of the transient and noise benches from what each deck writes |
+| `python/model_bench.py` | the model bench: block decks, model parameters, calibration cases and the agreement run |
+| `python/datasheet_plots.py`, `python/datasheet_table.py` | the datasheet's plots and generated tables from a finished sign-off run |
 | `tests/` | pytest tests of the Python code, and the planted faults under `tests/faults/` |
 | `signoff/` | sign-off configurations (filter, drawn core), the locked limits and the pending list |
 | `crossings/` | configuration of the crossings outside the sign-off corners |
 | `records/` | configuration of the whole-IP records outside CI, with the sign-off's cells and options |
-| `doc/` | design review, simulation time, records, crossings, noise, layout pictures and notes on design failures |
+| `doc/` | datasheet, model, logic, design review, simulation time, records, crossings, noise, layout pictures and notes on design failures |
 
 ## Ports
 

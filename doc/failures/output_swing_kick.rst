@@ -183,9 +183,8 @@ Attempts
    0.68 pF cap_cmim from each early complement to vss in the filter netlist. Each line again carries
    0.95 pF (0.27 pF of pmos gates and the capacitor), so the clock generator's edges are those of the
    last sign-off. The clkgen and strobe benches load the early complements with 950 fF again. The
-   capacitors switch the 0.68 pF a line that the wider pmos gates switched before, so the clock power
-   should be that of the last sign-off, but the response bench, which gives the power row, was not run.
-   Same commands as attempt 1:
+   capacitors switch the 0.68 pF a line that the wider pmos gates switched before. Same commands as
+   attempt 1:
 
    .. list-table::
       :header-rows: 1
@@ -216,7 +215,8 @@ Attempts
         - 310 s
 
    The row is met at every corner, by 4.0 mV at fast_hot. THD is 1.0 to 1.3 dB lower than at the last
-   sign-off and stays met, and the cause of that change was not traced. The other rows on the same
+   sign-off and stays met. The sweep of the top-plate gates in THD at slow_cold on the output stack's
+   headroom found the same trend, a wider pmos gaining up to 0.9 dB there. The other rows on the same
    commit:
 
    .. list-table::
@@ -244,14 +244,21 @@ Attempts
         - gap 0.219 to 0.543, 0.265 to 0.696 and 0.208 to 0.473 ns, lead 0.252 to 0.288, 0.334 to 0.385
           and 0.207 to 0.236 ns, as at the last sign-off
         - 217, 193 and 172 s
+      * - ``calibration --corner tt --samples 0``
+        - offset 0.70 mV at done and 0.5 us later, no wrong decision, done at 8.53 us
+        - 695 s
+      * - ``response --corner tt``
+        - 0.046 dB flatness, 43.4 dB attenuation at 9 MHz, 5.67 mW against 5.63 mW at the last sign-off
+        - 390 s
       * - ``integrator --corner slow_cold --at temp=85`` (drawn core configuration)
         - 10.66 ns
         - 111 s
 
    Every command is ``signoff sim`` on signoff/dacsmoothingfilter.toml, except the integrator bench,
    which belongs to the drawn core's configuration. Not run on this
-   commit: settling at tt and fast_hot, the drawn core at -20 C and at fast_hot, strobe, switch, headroom,
-   trim, comparator, calibration, response (with the power row), noise and the planted faults.
+   commit: settling at tt and fast_hot, the drawn core at -20 C and at fast_hot, calibration with mismatch
+   seeds or at other corners, response at other corners, strobe, switch, headroom, trim, comparator, noise
+   and the planted faults.
 
 Attempt 2 is kept. What remains of the peak is the channel charge of the bottom-plate gates at the late
 edge, +26 mV of common mode and +17 mV of differential on INT1 at fast_hot in the trace of attempt 1.

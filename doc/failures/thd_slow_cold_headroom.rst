@@ -170,3 +170,7 @@ fast_hot, the row met with 3.75 dB to spare (``signoff sim signoff/dacsmoothingf
 CORNER``, extracted ota and cint). Settling at slow_cold with the 8 um gate was 10.22 ns against 11 ns,
 since vcmi leaves the nmos 0.6 V of overdrive. The attempt 2 gate stays: the input branch's sampling
 gates still count (-60.73 dB when they alone are ideal).
+
+The top-plate pmos was later cut to 16 um, where its overlap cancels the nmos's charge, to take the
+common-mode kick off the OTA outputs (Output kick past the swing budget, attempt 2). As the sweep above
+suggests, that cost THD: -62.16 dB at slow_cold and -70.51 dB at tt on that commit.

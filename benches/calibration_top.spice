@@ -8,6 +8,12 @@ vdacp dacp 0 {vcm+0.4*level}
 vdacn dacn 0 {vcm-0.4*level}
 rsourcep dacp inp 1k
 rsourcen dacn inn 1k
+
+* pin and wiring capacitance at the inputs. Without it the pins, which the open input gates leave with
+* only their junctions behind 1 kOhm, stopped mismatch sample 3 at tt on a time step too small at the
+* first trial code (2.416 us); with it the same run passed that point.
+cpinp inp 0 100f
+cpinn inn 0 100f
 xh clk ibias outp outn vdd 0 harness
 xip inp inn outp outn clk en ibias done vdd 0 dacsmoothingfilter
 cwdone done 0 10f

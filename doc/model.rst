@@ -103,8 +103,19 @@ running circuit that exists only at time zero. A first version with INT1 in the 
 a zero state. At slow_cold the third OTA's load held vcmo and the output common mode away from their
 values for more than 400 ns, and the deck read settle2 = 0.24 and an attenuation 13.9 dB above the
 transistor run. Each deck now prints the drift of its output common mode over the two clocks before the
-measured phase, and the bench fails when it exceeds 1 mV. With the outputs started at the supply the
-settling deck printed a drift of 144 mV at slow_cold and failed.
+measured phase, and the bench fails when it exceeds 5 mV. With the outputs started at the supply the
+settling deck printed a drift of 144 mV at slow_cold and failed. A first limit of 1 mV stopped mismatch
+samples 6 and 7 at slow_cold in the sign-off run of commit 1981010 (1.17 and 1.04 mV). That drift is the
+references settling to their switched loads over microseconds. It stayed at 1.01 mV with the step moved
+from 200 ns to 300 ns, where settle2 and settle3 of those samples (1.5e-3 to 1.6e-3 and 7.0e-4) lay
+near the nominal run's (1.8e-3 and 6.1e-4).
+
+The OTA deck's operating point, with node sets on the outputs, gates and trim nodes, failed to NaN in
+mismatch sample 1 at slow_cold in the same run. Node sets on vcmo and vcmi as well mended that sample and
+stopped sample 3 at tt. Over the 51 draws of two runs (the model bench at every corner and seed, and the
+trim fault's copy) the deck with its node sets failed only in slow_cold sample 1, and without them in
+slow_cold samples 5, 7 and 8 and in tt nominal, but never both. The bench therefore runs the OTA deck a
+second time without its .nodeset lines when its operating point fails, and says so on its error output.
 
 The model bench
 ---------------

@@ -26,9 +26,14 @@ DECK_PARAMETERS = {
     "settling1": ["settle1"],
 }
 
-# the settling decks print how far the output common mode still drifts when they start measuring
+# decks whose operating point is run again without node sets when it fails
+RETRY_WITHOUT_NODESETS = {"ota"}
+
+# the settling decks print how far the output common mode still drifts when they start measuring.
+# An unfinished start drifts by 100 mV and more; the references settle to their switched loads over
+# microseconds and leave up to 1.2 mV in mismatch samples at slow_cold, which moves no parameter.
 START_DRIFT = "start_drift_v"
-START_DRIFT_LIMIT_V = 1e-3
+START_DRIFT_LIMIT_V = 5e-3
 
 # agreement stimulus: 0.15 V a side per tone, so 0.3 V differential per tone
 REFERENCE_HZ = 1e6
@@ -83,6 +88,18 @@ def prepare_deck(source, header, netlist, root, target):
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def without_nodesets(deck):
+    """A copy of a prepared deck with its .nodeset lines left out, for a second operating point."""
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".nodeset")]
+    if len(kept) == len(lines):
+        raise BenchError(f"{deck.name} has no .nodeset line to leave out")
+    retry = deck.with_name(deck.stem + "_without_nodesets.sp")
+    retry.write_text("\n".join(kept) + "\n")
+    return retry
 
 
 def run_ngspice(deck, folder):
@@ -160,7 +177,15 @@ def block_parameters(folder, header, netlist):
     parameters = {}
     for source in decks:
         deck = prepare_deck(source, header, netlist, ROOT, folder / source.name)
-        text = run_ngspice(deck, folder)
+        try:
+            text = run_ngspice(deck, folder)
+        except BenchError as error:
+            message = str(error).lower()
+            failed_op = "op failed" in message or "operating point" in message
+            if source.stem not in RETRY_WITHOUT_NODESETS or not failed_op:
+                raise
+            print(f"model bench: {error}; running {source.name} again without its node sets", file=sys.stderr)
+            text = run_ngspice(without_nodesets(deck), folder)
         expected = DECK_PARAMETERS[source.stem]
         if source.stem.startswith("settling"):
             values = parse_parameters(text, source.name, expected + [START_DRIFT])

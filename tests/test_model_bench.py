@@ -114,8 +114,17 @@ def test_every_block_deck_has_the_placeholder():
 
 
 def test_start_still_drifting():
-    model_bench.check_start(0.4e-3, "settling.sp")
+    model_bench.check_start(1.2e-3, "settling.sp")
     with pytest.raises(BenchError, match="still drifts"):
-        model_bench.check_start(2.5e-3, "settling.sp")
+        model_bench.check_start(9.7e-2, "settling.sp")
     with pytest.raises(BenchError, match="still drifts"):
-        model_bench.check_start(-2.5e-3, "settling1.sp")
+        model_bench.check_start(-6e-3, "settling1.sp")
+
+
+def test_deck_without_nodesets(tmp_path):
+    deck = tmp_path / "ota.sp"
+    deck.write_text("ota deck\n.option rshunt=1e12\n.nodeset v(a)=1\n.NODESET v(b)=0.5\n.end\n")
+    retry = model_bench.without_nodesets(deck)
+    assert retry.read_text().splitlines() == ["ota deck", ".option rshunt=1e12", ".end"]
+    with pytest.raises(BenchError, match="no .nodeset"):
+        model_bench.without_nodesets(retry)

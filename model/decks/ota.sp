@@ -118,7 +118,9 @@ bcm3 dcm3 0 v = v(vbn) + (v(outp) + v(outn))/2 - v(vcmo)
 lcm3 dcm3 xota3.cmfb 1e9
 
 * starting values for the high-gain loops, and 1 Tohm from every node to ground, without which
-* the operating point fails at slow_cold in ph2
+* the operating point fails at slow_cold in ph2. The node sets help most draws and stop mismatch sample 1
+* at slow_cold, which converges without them, so the model bench runs the deck again without its
+* .nodeset lines when the operating point fails.
 .option rshunt=1e12
 .nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(x1p)={vdd/4} v(x1n)={vdd/4} v(trimp1)=0.2 v(trimn1)=0.2
 .nodeset v(v2p)={vdd/2} v(v2n)={vdd/2} v(x2p)={vdd/4} v(x2n)={vdd/4} v(trimp2)=0.2 v(trimn2)=0.2

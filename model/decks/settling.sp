@@ -67,8 +67,7 @@ xcph1eb ph1eb 0 cap_cmim w=21.3u l=21.3u
 xcph2eb ph2eb 0 cap_cmim w=21.3u l=21.3u
 
 * the run starts from the operating point with the clock stopped in ph2. Conductances that exist only
-* at time zero give the floating switched-capacitor nodes the values of the running circuit, and the
-* common mode drifts by 1 mV over two clocks at 150 ns at slow_cold, less later and elsewhere. From a
+* at time zero give the floating switched-capacitor nodes the values of the running circuit. From a
 * zero state at slow_cold, vcmo and the outputs took more than 400 ns to come back.
 bdc2p g2p 0 i = time > 0 ? 0 : 1e-6 * (v(g2p) - v(vcmi) + (v(v2p) - v(v2n))/2)
 bdc2n g2n 0 i = time > 0 ? 0 : 1e-6 * (v(g2n) - v(vcmi) - (v(v2p) - v(v2n))/2)

@@ -1,7 +1,7 @@
 dacsmoothingfilter datasheet
 ============================
 
-.. |run| replace:: the sign-off run of commit 76c98fe (``.ci/run`` on a fresh clone)
+.. |run| replace:: the sign-off run of commit fb0e6e2 (``.ci/run`` on a fresh clone, SIGNOFF PASS)
 
 dacsmoothingfilter is the transmit-baseband smoothing filter that follows a 10 MS/s DAC on an IHP SG13G2
 radio chip. It is a fully differential, third-order LDI leapfrog switched-capacitor lowpass with a 2 MHz
@@ -96,8 +96,9 @@ noise analysis.
 .. figure:: plots/thd_amplitude.png
 
    THD at 625 kHz against differential output amplitude at tt, from ``signoff sim
-   signoff/dacsmoothingfilter.toml thd --corner tt --at amp=0.1,0.2,0.3,0.35,0.4`` at commit 85dfbf9
-   (``make datasheet-thd``).
+   signoff/dacsmoothingfilter.toml thd --corner tt --at amp=0.1,0.2,0.3,0.35,0.4`` at commit 3161ee1
+   (``make datasheet-thd``), whose filter and thd bench are those of commit fb0e6e2. The smallest
+   amplitude reads -84.9 dB.
 
 Output at the clock rate
 ------------------------

@@ -165,6 +165,10 @@ calibration_restart and calibration_restart_time (design review R1 and R2).
      - 0.113 dB
      - 0.463 to 1.015 mV
 
+That run predates the balanced top-plate gates. The sign-off run of commit fb0e6e2 gave a model offset of
+at most 1.04, 0.61 and 1.38 mV over the nominal run and seeds 1 to 8 at tt, slow_cold and fast_hot, and
+attenuation differences of 0.098, 0.174 and 0.101 dB (the datasheet's table).
+
 The nominal circuit has no offset (untrimmed 0.008 mV), so it ends half an LSB away, at 0.59 to
 0.73 mV. Every DAC, tone and restart case ended at the nominal run's own code and offset, since the input
 is isolated during the search. The second calibration after the en pulse took 8.51 us.

@@ -529,3 +529,19 @@ seconds and 2431 s of wall time: 292 CPU minutes and 41 minutes. It adds the log
 each deck being written to its last output, every bench took 25 to 45% longer than in the run of commit 5fdeed2,
 including image (7.5 to 10.2 minutes over its 3 runs) and clkgen (9.2 to 12.0), whose decks did not change, and
 calibration 115 to 141 minutes over its 9 runs.
+
+With the model bench
+--------------------
+
+``.ci/run`` on a fresh clone of commit fb0e6e2, with an empty HOME and nothing else running, took 17213 CPU
+seconds of user time and 2735 s of wall time for everything, both configurations included: 287 CPU minutes and
+46 minutes, against 350 and 50. It adds the model bench and two planted faults. The model bench's 27 runs (nominal
+and seeds 1 to 8 at each corner) spent 2128 CPU seconds in ngspice: settling 867 s, settling1 330 s, ota 375 s
+(one run again without node sets), trim 164 s, comparator 65 s and the three transistor agreement runs 327 s. A
+seeded run takes about a minute. The planted faults, which rerun the startup row, model_offset at every corner
+and seed, and the logic bench, took 720 s of the run's wall time. The filter's sign-off took 1852 s of wall time
+for its rows.
+
+The run of commit 1981010 before it failed on three runs (doc/failures/calibration_input_pin_timestep.rst and
+doc/model.rst) and took 15687 CPU seconds and 41 minutes without the drawn core's configuration, which did not
+start.

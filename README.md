@@ -27,91 +27,80 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit cba363e, run by `.ci/run` on a fresh clone with an empty
-HOME, unless the row names another run. The run of commit 5fdeed2 gave the same figures to at least three digits. The ota is simulated from its drawn layout (Magic's capacitance
-extraction, with the fingers of each device merged), and so are the cint capacitors. Every other cell is
-simulated from its schematic with estimated junction and wire loads, and every clock phase carries an estimated
-line of 155 fF (110 fF for the early phases). Nominal devices, except where a row names mismatch seeds.
+Every figure below comes from `signoff run` at commit fb0e6e2, run by `.ci/run` on a fresh clone with an empty
+HOME: SIGNOFF PASS for the filter (49 of 49 rows, 3 of 3 planted faults caught) and for the drawn core. Each
+figure is the worst at its corner. The ota and the cint are simulated from their drawn layout (Magic's capacitance
+extraction, with the fingers of each device merged); every other cell from its schematic with estimated junction
+and wire loads, and every clock phase carries an estimated line of 155 fF (110 fF for the early phases). The full
+table, with every row, is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.7 dB | 61.9 dB | image |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.6 dB | 61.6 dB | 61.9 dB | image |
 | gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.030 dB | 0.048 dB | response |
-| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.5 dB | 43.5 dB | 43.6 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -71.6 dB | -63.2 dB | -74.4 dB | thd |
-| peak swing a side of every OTA output (missed, listed) | at most 0.25 V | 0.258 V | 0.248 V | 0.271 V | thd |
-| supply power | at most 6 mW at tt | 5.63 mW | | | response |
-| settling to 0.1% against the held phase, worst integrator, -20 C and 85 C | at most 11 ns | 6.18 to 8.97 ns | 8.23 to 10.78 ns | 5.93 to 8.27 ns | settling |
-| the same on the drawn core, signoff/dacsmoothingfilter_core.toml | at most 11 ns | | 10.78 ns | 8.27 ns | integrator |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.4 dB | 43.4 dB | 43.5 dB | response |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -70.5 dB | -62.2 dB | -73.1 dB | thd |
+| peak swing a side of every OTA output | at most 0.25 V | 0.242 V | 0.237 V | 0.246 V | thd |
+| supply power | at most 6 mW at tt | 5.67 mW | | | response |
+| settling to 0.1% against the held phase, worst integrator, -20 C and 85 C | at most 11 ns | 8.83 ns | 10.66 ns | 8.11 ns | settling |
 | start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.80 us | 0.58 us | startup |
-| phase margin, differential, every OTA in both phases | at least 60 deg | 72.9 deg | 71.2 deg | 72.5 deg | stability |
-| phase margin, common mode | at least 45 deg | 99.1 deg | 94.2 deg | 100.4 deg | stability |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 72.6 deg | 70.9 deg | 72.3 deg | stability |
+| phase margin, common mode | at least 45 deg | 99.3 deg | 95.0 deg | 100.7 deg | stability |
 | phase margin, every gain-boost loop | at least 60 deg | 70.5 deg | 70.5 deg | 71.1 deg | stability |
 | OTA DC gain | at least 66 dB | 75.1 dB | 72.8 dB | 76.3 dB | stability |
-| folding pole over unity-gain frequency | at least 3 | 4.78 | 4.47 | 4.93 | stability |
-| input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.389 V | headroom |
-| input pair tail voltage | at least 0.15 V | 0.409 V | 0.254 V | 0.579 V | headroom |
+| input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
+| input pair tail voltage | at least 0.15 V | 0.411 V | 0.254 V | 0.583 V | headroom |
 | input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
 | branch switch on-resistance, 0.2 V to 0.9 V | at most 600 Ohm | 147 Ohm | 582 Ohm | 80 Ohm | switch |
 | phase widths | at least 11.5 ns | 11.98 ns | 11.83 ns | 12.03 ns | clkgen |
-| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.219 to 0.543 ns | 0.265 to 0.696 ns | 0.208 to 0.473 ns | clkgen |
-| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.252 to 0.288 ns | 0.334 to 0.385 ns | 0.207 to 0.236 ns | clkgen |
-| comparator clock after ph1 rises, nominal and seeds 1 to 3 | at least 4 ns | 6.08 ns | 6.29 ns | 5.69 ns | strobe |
+| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.219 ns | 0.696 ns | 0.208 ns | clkgen |
+| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.252 ns | 0.385 ns | 0.207 ns | clkgen |
+| comparator clock after ph1 rises, seeds 1 to 3 | at least 4 ns | 6.08 ns | 6.29 ns | 5.69 ns | strobe |
 | comparator clock ahead of the first switching edge | at least 3 ns | 5.55 ns | 5.04 ns | 6.12 ns | strobe |
 | comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
 | comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.53 mV | 0.51 mV | 0.67 mV | comparator |
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
-| trim steps, all 32 codes, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.18 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
-| output offset after calibration, seeds 1 to 3, at done and 0.5 us later | at most 3 mV | 0.21 to 0.31 mV | 0.20 to 0.67 mV | 0.007 to 0.24 mV | calibration |
+| trim steps, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 1.18 | 1.19 | 1.18 | trim |
+| output offset after calibration, transistors, seeds 1 to 3 | at most 3 mV | 0.27 mV | 0.62 mV | 0.25 mV | calibration |
 | decisions against the held output, seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
-| untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 0.39 to 1.94 mV | 0.04 to 1.70 mV | 0.81 to 2.22 mV | calibration |
+| untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 0.38 to 1.78 mV | 0.03 to 1.60 mV | 0.78 to 2.00 mV | calibration |
 | calibration done after enable | at most 10 us | 8.53 us | 8.53 us | 8.53 us | calibration |
-| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 263 uVrms | 239 uVrms | 344 uVrms | noise |
+| output offset after calibration, model, nominal and seeds 1 to 8 | at most 3 mV | 1.04 mV | 0.61 mV | 1.38 mV | model |
+| model against transistors, attenuation at 9 MHz | at most 1 dB | 0.098 dB | 0.174 dB | 0.101 dB | model |
+| model calibration with forced offsets of 12 mV and 6 mV, all signs | at most 3 mV | 0.78 mV | 0.69 mV | 1.01 mV | model |
+| model calibration with the DAC at either full scale, a running tone, and en pulsed low | at most 3 mV | 0.66 mV | 0.59 mV | 0.73 mV | model |
+| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 261 uVrms | 238 uVrms | 324 uVrms | noise |
 
-The power at fast_hot is not judged, since the specification sets the power limit at tt only.
+The power at slow_cold and fast_hot is not judged, since the specification sets the power limit at tt only. The
+noise row is a stretch goal and gates nothing; its estimate is pessimistic (doc/noise.rst). The model's seeds draw
+the mismatch of its block decks only, so they are statistically equivalent draws to the whole IP's samples of the
+same number, not the same draws (doc/model.rst).
 
-Settling is judged against the value that the same step reaches with its integrating phase held for 100 ns, so
-a slow tail can no longer pass unseen. Against that measure the filter first missed by up to 1.9 ns at slow
-devices, low supply and 85 C. The padding of the INT1 and INT2 outputs, which holds each OTA's margin in its
-holding phase, was cut from 1.6 pF to 0.8 pF on INT1 and 0.3 pF on INT2, which meets the row at every corner
-and at both ends of the temperature range (doc/failures/settling_hidden_tail.rst, three attempts). On the
-lighter load the branch plate that joins each output at the start of its integrating phase kicks it past the
-0.25 V swing budget at tt and fast_hot, where the supply leaves more headroom than the budget assumes. That row
-stays listed in `signoff/pending` (doc/failures/output_swing_kick.rst). THD stays met at every corner.
+The output swing row is met since the top-plate gates were balanced: the pmos of tg_top was cut from 56 um to
+16 um so that its overlap charge cancels the nmos's, and a 0.68 pF capacitor on each early complement keeps the
+clock generator's load and edges (doc/failures/output_swing_kick.rst, two recorded attempts). THD lost about 1 dB
+of margin with it and stays met. The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the
+same clone: DRC clean, LVS matched, the extracted integrator settling in 10.66 ns at slow_cold and 85 C and the
+planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 
-The comparator now fires about 6 ns into ph1, from an RC delay line, where the output is held and no phase
-switches, and the calibration bench checks every decision against the held output. The untrimmed offset is the
-mean of the offsets held at codes 15 and 16 before the first decision, since code 16 alone carries half an LSB
-of trim. The noise estimate is pessimistic (doc/noise.rst) and the stretch row gates nothing.
-
-The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the same clone: DRC clean, LVS
-matched (ota 61 devices, cint 32), the settling row met and the planted dummy-row fault caught. The ota's
-input pair is common-centroid about a dummy unit, and its fold sinks and loads are interdigitated so that
-each matched pair shares one centroid. The ota covers 37415 um2 and the cint 10310 um2.
-
-The whole `.ci/run` on a fresh clone of commit cba363e (empty HOME), with both configurations, printed
-`159 passed`, SIGNOFF OPEN for the filter with only the pending rows failing (model_offset and model_agreement,
-whose bench is not built into the configuration yet, and output_swing) and the CMFB fault caught, and SIGNOFF
-PASS for the drawn core. It took 292 CPU minutes and 41 minutes of wall time on 8 cores with nothing else
-running. The run of commit 5fdeed2 had taken 223 CPU minutes and 32 minutes for the same benches, and every
-bench's wall time rose by 25 to 45% between the two runs, including benches whose decks did not change (image,
-clkgen), so the rise lies with the machine rather than the circuit. Against the budget of 350 CPU minutes and 50
-minutes with the model and all four faults, the model bench and its fault still have to fit.
+The whole `.ci/run` took 17213 CPU seconds of user time and 45 minutes 35 s of wall time on 8 cores with nothing
+else running (287 CPU minutes), against 350 and 50.
 
 The calibration logic's rows, from the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| self-checking bench around the real-number model, failed checks | none | 0 of 72 checks in 9 cases | logic |
+| self-checking bench around the real-number model, failed checks | none | 0 | logic |
 | outputs unknown after reset, Icarus | none | 0 | logic |
 | routing, DRC and antenna violations, stock OpenROAD flow | none | 0 | flow |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.92 ns | flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.095 ns | flow |
 
-The transistor calibration through the worst of seeds 1 to 8 at every corner, seeds 1 to 8 at slow_cold and
-the calibration with the DAC held at full scale at fast_hot are in doc/records.rst, and the block benches at the
-crossings of the specification's ranges in doc/crossings.rst. The real-number model, the logic's own bench and
-flow, two of the four planted faults and the datasheet are not built yet.
+The transistor calibration through the worst of seeds 1 to 8 at every corner, seeds 1 to 8 at slow_cold and the
+calibration with the DAC held at full scale at fast_hot are in doc/records.rst, and the block benches at the
+crossings of the specification's ranges in doc/crossings.rst. Those records name the commits they ran on, all
+before the balanced top-plate gates, and were not repeated on this circuit. The calibration row through the
+worst seed stays in `signoff/pending` with its reason.
 
 ![ota layout](doc/layout/ota.png) ![cint layout](doc/layout/cint.png)
 

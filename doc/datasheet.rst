@@ -108,7 +108,7 @@ and plus the tone, and a kick at the start of ph1, when the bottom plate of C12 
 INT1's voltage on it, which decays with INT3's recovery (1.2 to 1.4 ns, kicktau3 of the model). A mixer or an anti-alias stage that
 follows must tolerate both. The table gives the images of a 1 MHz tone at half scale (0.4 Vpp differential
 out) against that tone, which scale with the tone, and the largest kick with a 0.8 Vpp differential 9 MHz
-input, all from the response bench of |run|.
+input, all from the response bench of |run| (transistors, the ota and cint extracted).
 
 .. include:: datasheet_images.rst
 

@@ -89,3 +89,12 @@ def test_missing_inputs_fail(tmp_path, monkeypatch):
     out = tmp_path / "table.rst"
     assert datasheet_table.main([str(tmp_path), "--config", str(CONFIG), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_run_folder_named_from_build(tmp_path):
+    from datasheet_table import project_path
+
+    folder = tmp_path / "clone" / "build" / "signoff" / "dacsmoothingfilter"
+    folder.mkdir(parents=True)
+    assert project_path(folder) == "build/signoff/dacsmoothingfilter"
+    assert project_path(tmp_path / "elsewhere") == "elsewhere"

@@ -105,7 +105,7 @@ Output at the clock rate
 
 The output is a sampled waveform. Within each clock it carries the images of the signal at 40 MHz less
 and plus the tone, and a kick at the start of ph1, when the bottom plate of C12 joins the output with
-INT1's voltage on it, which decays with INT3's recovery (1.2 to 1.4 ns, kicktau3 of the model). A mixer or an anti-alias stage that
+INT1's voltage on it, which decays with INT3's recovery (1.18 to 1.39 ns, the kicktau3 that the model bench measured in |run|). A mixer or an anti-alias stage that
 follows must tolerate both. The table gives the images of a 1 MHz tone at half scale (0.4 Vpp differential
 out) against that tone, which scale with the tone, and the largest kick with a 0.8 Vpp differential 9 MHz
 input, all from the response bench of |run| (transistors, the ota and cint extracted).
@@ -128,8 +128,8 @@ again.
 
    Differential output and trim code of one calibration at tt (mismatch sample 1), from |run|.
 
-The code LSB at the output is 1.2 to 1.5 mV over the corners, and the trim spans about plus and minus
-19 to 23 mV, which covers the untrimmed budget of 12 mV plus four comparator sigma. The calibrated offset is
+In |run| the trim reached plus and minus 18.5 to 22.9 mV at the output over the corners (trim_reach,
+transistors), an LSB of 1.2 to 1.5 mV, which covers the untrimmed budget of 12 mV plus four comparator sigma. The calibrated offset is
 at most about one LSB, because the comparator resolves the output only as finely as the search's last
 step. The model bench also runs the cases too long for transistors in CI: forced offsets at the ends of
 the budget, the DAC held at either full scale, a running tone, and en pulsed low during the calibration

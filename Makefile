@@ -19,9 +19,11 @@ signoff: cosim layout
 coefficients:
 	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
 
-# transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own
+# transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own, 4 to 8 the model's
+# and 9 to 16 seeds that no other run uses
+SEEDS ?= 16
 calibration-seeds: cosim layout
-	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples 8 -j $(JOBS) --out build/records/calibration_seeds
+	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/records/calibration_seeds
 	PYTHONPATH=python python3 -m dacsmoothingfilter.seed_record build/records/calibration_seeds/spec/calibration
 
 # untrimmed offset of the whole IP on seeds 1 to 8 at every corner, which names the worst seed

@@ -6,34 +6,45 @@ offset calibration of the whole IP with its logic, with the DAC held at a fixed 
 
 .include $ROOT/benches/calibration_top.spice
 
-* time-step guard, outside the IP: the comparator's latch charges lie below chgtol, and with nothing
-* else switching the simulator stepped over its regeneration 300 to 400 ps at a time, which gear
-* integration damps, so the latch stayed balanced until the phases switched at the end of ph1. These
-* sources put a breakpoint every 80 ps, and steps of 40 ps or less, from 6.2 to 12.3 ns after the
-* clock edge of each strobe cycle that the logic's waits give (codes 15 and 16 for 60 and 32 clocks,
-* then 28, 23, 18, 13, and 33 before the swapped search). Each decision's largest step is written
-* beside it and judged by the post step.
-vtick1 tick1 0 pulse(0 1 2406.2n 80p 80p 1p 161p 38)
-vtick2 tick2 tick1 pulse(0 1 3131.2n 80p 80p 1p 161p 38)
-vtick3 tick3 tick2 pulse(0 1 3731.2n 80p 80p 1p 161p 38)
-vtick4 tick4 tick3 pulse(0 1 4206.2n 80p 80p 1p 161p 38)
-vtick5 tick5 tick4 pulse(0 1 4556.2n 80p 80p 1p 161p 38)
-vtick6 tick6 tick5 pulse(0 1 5406.2n 80p 80p 1p 161p 38)
-vtick7 tick7 tick6 pulse(0 1 6131.2n 80p 80p 1p 161p 38)
-vtick8 tick8 tick7 pulse(0 1 6731.2n 80p 80p 1p 161p 38)
-vtick9 tick9 tick8 pulse(0 1 7206.2n 80p 80p 1p 161p 38)
-vtick10 tick10 tick9 pulse(0 1 7556.2n 80p 80p 1p 161p 38)
-rtick tick10 0 1k
+* time-step guard on the comparator, outside the IP: the latch's node charges lie below chgtol, and
+* with nothing else switching the simulator stepped over its regeneration 300 to 400 ps at a time,
+* which gear integration damps. A 250 ps sine on 1 pF, gated by the comparator clock's rise and
+* decaying with 1 ns, holds every step to about 40 ps while the latch regenerates, wherever the
+* logic's waits place the strobe (a 500 ps sine left steps of up to 71 ps). The copies load no node
+* of the IP. Each decision's largest step is written beside it and judged by the post step.
+bstrobecopy strobecopy 0 v = v(xip.strobeclk)
+rstrobelag strobecopy strobelag 1k
+cstrobelag strobelag 0 1p
+bguard guardsine 0 v = max(v(strobecopy)-v(strobelag), 0)*sin(2*3.14159265*time/250p)
+cguard guardsine 0 1p
+
+* trip point of the comparator, the reference that the decisions are judged against: en falls at
+* 9.3 us, and from 9.35 us switches hold outp and outn through 1 kOhm, about the output resistance
+* of the filter's last stage, since the comparator's kickback moves the trip point with the source
+* resistance (0.1 mV on one seed between 1 Ohm and 1 kOhm). The differential ramp runs from -5 mV to
+* +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to +5 mV, one
+* strobe a step, 45 strobes every 15 ns from 9.4 us. The logic is in reset then, so the swap gates
+* pass the output straight; a swapped decision sees the trip point with the output reversed.
+.model forceswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+.model clockswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vtripgate tripgate 0 pwl(0 0 9.35u 0 9.351u 1)
+vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.505u {vcm-0.75m} 9.955u {vcm+0.75m} 10.06u {vcm+2.5m})
+vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.505u {vcm+0.75m} 9.955u {vcm-0.75m} 10.06u {vcm-2.5m})
+sforcep forcep outp tripgate 0 forceswitch
+sforcen forcen outn tripgate 0 forceswitch
+vtripclk tripclk 0 pulse(0 {vdd} 9.4u 100p 100p 7.4n 15n)
+rtripclk tripclk tripclk_r 50
+sforceclk tripclk_r xip.strobeclk tripgate 0 clockswitch
 
 .control
 save v(outp) v(outn) v(done) v(vdd) v(clk) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
-save v(xip.strobeclk) v(xip.comp) v(xip.swap)
-* the run ends 0.2 us after the last offset window, so that no measure reads the last time points
-tran 1n 9.3u uic
+save v(xip.strobeclk) v(xip.comp) v(xip.swap) v(xip.xf.xcmp.on) v(xip.xf.xcmp.op)
+tran 1n 10.08u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let half = v(vdd)/2
 let halfdone = v(done)-v(vdd)/2
+let tdone = 1
 meas tran tdone when halfdone=0 rise=1
 let done_us = (tdone-50n)*1e6
 echo "done_us = $&done_us"
@@ -57,19 +68,27 @@ let untrimmed_mv = abs(offset15 + offset16)/2*1e3
 echo "untrimmed_mv = $&untrimmed_mv"
 
 * each decision: the held output as the comparator clock rises, the trial code and swap then, comp
-* where the logic reads it, at the next rising clock edge, and the largest time step over the first
-* 3 ns of the decision
+* where the logic reads it, at the next rising clock edge, and the largest time step from the clock
+* edge until the latch has regenerated to half the supply
 let last = length(time) - 1
 let before_last = last - 1
 let step = time[1,$&last] - time[0,$&before_last]
 let step_end = time[1,$&last]
+let latch = abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))
 echo "time swap code comp held step" > decisions.txt
 let strobe = 1
 while strobe le 10
+  let fire = 1
+  let held = 1
+  let regenerated = 1
+  let trial = -1
+  let swapped = -1
+  let edge = 1
+  let decided = -1
   meas tran fire when v(xip.strobeclk)=$&midlevel rise=$&strobe
   meas tran held find vout at=$&fire
-  let window_end = fire + 3n
-  let largest = vecmax(step*((step_end gt fire) and (step_end le window_end)))
+  meas tran regenerated when latch=$&midlevel rise=1 td=$&fire
+  let largest = vecmax(step*((step_end gt fire) and (step_end le regenerated)))
   meas tran trial find bits at=$&fire
   meas tran swapped find v(xip.swap) at=$&fire
   meas tran edge when v(clk)=$&midlevel rise=1 td=$&fire
@@ -81,21 +100,48 @@ while strobe le 10
   let strobe = strobe + 1
 end
 
-* calibrated: at done and 0.5 us later
+* calibrated: at done and 0.5 us later, both windows ending before en falls at 9.3 us; done later
+* than that leaves no window, so the offset is printed as 1 V and fails its row
 let t1 = tdone
 let t2 = tdone+100n
+let offset_done = 1
 meas tran offset_done avg vout from=$&t1 to=$&t2
 let t1 = tdone+500n
 let t2 = tdone+600n
-meas tran offset_late avg vout from=$&t1 to=$&t2
+let offset_late = 1
+if t2 lt 9.3u
+  meas tran offset_late avg vout from=$&t1 to=$&t2
+else
+  echo "done at $&tdone s leaves no offset window before en falls"
+end
 let offset_mv = abs(offset_done)*1e3
 echo "offset_mv = $&offset_mv"
 let offset_mv = abs(offset_late)*1e3
 echo "offset_mv = $&offset_mv"
 
 * final code
+let final_code = -1
 meas tran final_code find bits at=$&t2
 echo "final_code = $&final_code"
+
+* trip point: the ramp's input as each of the 45 forced strobes rises, comp 14 ns later, before the
+* next one, and the largest step while the latch regenerates
+echo "input comp step" > trip.txt
+let count = 0
+while count lt 45
+  let at_fire = 9.4u + count*15n + 50p
+  let at_read = at_fire + 14n
+  let input = 1
+  let comp_read = -1
+  let regenerated = 1
+  meas tran input find vout at=$&at_fire
+  meas tran comp_read find v(xip.comp) at=$&at_read
+  meas tran regenerated when latch=$&midlevel rise=1 td=$&at_fire
+  let largest = vecmax(step*((step_end gt at_fire) and (step_end le regenerated)))
+  let comp_read = comp_read gt midlevel
+  echo "$&input $&comp_read $&largest" >> trip.txt
+  let count = count + 1
+end
 wrdata calibration.txt vout v(done)
 .endc
 .end

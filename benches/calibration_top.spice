@@ -1,9 +1,10 @@
 * the clock runs before en rises, because d_cosim drives its outputs only from the first clock edge
+* en falls at toff, after the calibration deck's last offset window.
 * level is the held DAC code as a share of full scale, 0 for mid code; a parameter named
 * dac would clash with the dac subcircuit of the harness
-.param vcm={vdd/2} ten=50n level=0
+.param vcm={vdd/2} ten=50n toff=9.3u level=0
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+ven en 0 pwl(0 0 {ten} 0 {ten+10n} {vdd} {toff} {vdd} {toff+10n} 0)
 vdacp dacp 0 {vcm+0.4*level}
 vdacn dacn 0 {vcm-0.4*level}
 rsourcep dacp inp 1k

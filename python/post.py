@@ -184,18 +184,27 @@ def calibration():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         trace = decisions.read_decisions(os.path.join(folder, "decisions.txt"))
-        wrong, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
+        ramp = decisions.read_trip(os.path.join(folder, "trip.txt"))
+        trip = decisions.trip_point(ramp["input"], ramp["comp"])
+        wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trip)
         ends = decisions.search_codes(trace["code"], trace["comp"], trace["swap"])
     except ValueError as error:
         raise SystemExit(f"post: {error}")
-    # the comparator's threshold lies in the gap that its own decisions leave between the held
-    # outputs decided either way, as its inputs see them; the midpoint is printed as its offset
-    if math.isfinite(low):
-        print(f"threshold_low_mv = {low * 1e3:.4g}")
-    if math.isfinite(high):
-        print(f"threshold_high_mv = {high * 1e3:.4g}")
-    if math.isfinite(low) and math.isfinite(high):
-        print(f"threshold_mv = {(low + high) / 2 * 1e3:.4g}")
+    # the reference: the comparator's own trip point, measured on the bench's ramp after the
+    # calibration in the same run
+    print(f"trip_low_mv = {trip[0] * 1e3:.4g}")
+    print(f"trip_high_mv = {trip[1] * 1e3:.4g}")
+    print(f"trip_mv = {(trip[0] + trip[1]) / 2 * 1e3:.4g}")
+    # beside it, the threshold that fits the decisions themselves best, where they bracket one
+    try:
+        fitted_wrong, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
+    except ValueError as error:
+        print(f"fitted threshold: {error}")
+    else:
+        if math.isfinite(low) and math.isfinite(high):
+            print(f"threshold_mv = {(low + high) / 2 * 1e3:.4g}")
+        print(f"fitted_disagreements = {fitted_wrong}")
+    print(f"close_decisions = {close}")
     print(f"wrong_decisions = {wrong}")
     for end in ends:
         print(f"search_code = {end}")

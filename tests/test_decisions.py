@@ -9,12 +9,15 @@ import pytest
 
 from dacsmoothingfilter.decisions import (
     disagreements,
+    judge,
     null_code,
     read_decisions,
     read_held,
+    read_trip,
     rule_code,
     search_codes,
     transfer,
+    trip_point,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -140,6 +143,78 @@ def test_missing_or_empty_trace_fails(tmp_path):
         read_decisions(tmp_path / "decisions.txt")
 
 
+# the bench's ramp: 100 strobes from -5 mV to +5 mV, the made-up comparator tripping at +0.6 mV
+
+
+def ramp(trip=0.6e-3):
+    inputs = np.linspace(-5e-3, 5e-3, 100)
+    return inputs, (inputs > trip).astype(int)
+
+
+def write_ramp(path, inputs, comp, step=30e-12):
+    lines = ["input comp step"] + [f"{value:.6g} {flag} {step:.6g}" for value, flag in zip(inputs, comp)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trip_point_brackets_the_ramp_step():
+    inputs, comp = ramp()
+    lower, upper = trip_point(inputs, comp)
+    assert lower < 0.6e-3 < upper
+    assert upper - lower == pytest.approx(10e-3 / 99)
+    assert trip_point(inputs[::-1], comp[::-1]) == (lower, upper)
+    lower, upper = trip_point(*ramp(-1.2e-3))
+    assert lower < -1.2e-3 < upper
+
+
+def test_trip_point_spans_a_crossing_that_is_not_clean():
+    inputs, comp = ramp()
+    index = int(np.searchsorted(inputs, 0.6e-3))
+    comp[index - 3] = 1
+    lower, upper = trip_point(inputs, comp)
+    assert lower == pytest.approx(inputs[index - 3])
+    assert upper == pytest.approx(inputs[index - 1])
+
+
+@pytest.mark.parametrize("trip", [6e-3, -6e-3])
+def test_trip_point_outside_the_ramp_fails(trip):
+    with pytest.raises(ValueError, match="does not cross"):
+        trip_point(*ramp(trip))
+
+
+def test_trip_point_with_the_sense_reversed_fails():
+    inputs, comp = ramp()
+    with pytest.raises(ValueError, match="does not cross"):
+        trip_point(inputs, 1 - comp)
+
+
+def test_decisions_against_the_trip_point():
+    trip = trip_point(*ramp())
+    assert judge(*trace("decisions_held.txt"), trip) == (0, 0)
+    assert judge(*trace("decisions_switching_step.txt"), trip) == (1, 0)
+    held, comp, swap = trace("decisions_held.txt")
+    assert judge(held, comp, swap, trip_point(*ramp(-0.6e-3)))[0] == 2
+    assert judge(held, comp, swap, trip_point(*ramp(0.3e-3))) == (0, 1)
+
+
+def test_garbled_or_missing_ramp_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        read_trip(tmp_path / "trip.txt")
+    inputs, comp = ramp()
+    path = write_ramp(tmp_path / "trip.txt", inputs, comp)
+    assert np.array_equal(read_trip(path)["comp"], comp)
+    path.write_text(path.read_text().replace(" 1 3e-11\n", " 0.5 3e-11\n", 1))
+    with pytest.raises(ValueError, match="comp"):
+        read_trip(path)
+
+
+def test_ramp_with_coarse_steps_fails(tmp_path):
+    inputs, comp = ramp()
+    path = write_ramp(tmp_path / "trip.txt", inputs, comp, step=71e-12)
+    with pytest.raises(ValueError, match="71 ps"):
+        read_trip(path)
+
+
 def post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT / "python"))
     return subprocess.run(
@@ -151,16 +226,28 @@ def post(folder):
 def test_post_prints_the_figures(tmp_path):
     shutil.copy(CASES / "decisions_switching_step.txt", tmp_path / "decisions.txt")
     shutil.copy(CASES / "untrimmed_held.txt", tmp_path / "untrimmed.txt")
+    write_ramp(tmp_path / "trip.txt", *ramp())
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "wrong_decisions = 1" in lines
+    assert "close_decisions = 0" in lines
+    assert "trip_mv = 0.6061" in lines
     assert lines.count("search_code = 16") == 2
     assert "average_code = 16" in lines
     assert "offset_code15_mv = -2.95" in lines
 
 
 def test_post_without_a_trace_fails(tmp_path):
+    shutil.copy(CASES / "untrimmed_held.txt", tmp_path / "untrimmed.txt")
+    write_ramp(tmp_path / "trip.txt", *ramp())
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "wrong_decisions" not in result.stdout
+
+
+def test_post_without_a_ramp_fails(tmp_path):
+    shutil.copy(CASES / "decisions_held.txt", tmp_path / "decisions.txt")
     shutil.copy(CASES / "untrimmed_held.txt", tmp_path / "untrimmed.txt")
     result = post(tmp_path)
     assert result.returncode != 0

@@ -10,6 +10,10 @@ DECISION_COLUMNS = ("time", "swap", "code", "comp", "held", "step")
 # the latch regenerates with a time constant of tens of picoseconds, which coarser steps damp out
 LARGEST_STEP_S = 50e-12
 HELD_COLUMNS = ("code", "code_start", "code_end", "offset")
+TRIP_COLUMNS = ("input", "comp", "step")
+# the held output is read as the comparator clock rises, and the comparator integrates its input over
+# about a nanosecond after that, while the output still moves by a few tens of microvolts
+READ_ALLOWANCE_V = 0.1e-3
 
 
 def _table(path, columns):
@@ -77,6 +81,64 @@ def read_held(path, codes=(15, 16)):
         if not np.array_equal(table[name], table["code"]):
             raise ValueError(f"{path}: the trim code is {table[name]} at the window edges, not {table['code']}")
     return dict(zip((int(code) for code in table["code"]), table["offset"]))
+
+
+def read_trip(path, largest_step=LARGEST_STEP_S):
+    """Comparator decisions on the bench's ramp after the calibration: the input, comp and the
+    largest time step while the latch regenerated, which must resolve it as for the decisions."""
+    table = _table(path, TRIP_COLUMNS)
+    for index, step in enumerate(table["step"]):
+        if not 0 < step <= largest_step:
+            raise ValueError(
+                f"{path}: ramp strobe {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
+                f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
+            )
+    table["comp"] = _flags(table["comp"], "comp")
+    return table
+
+
+def trip_point(inputs, comp):
+    """Bracket (lower, upper) of the comparator's trip point from decisions on a ramp.
+
+    For a clean trip the bracket runs from the highest input decided low to the lowest decided
+    high. Where the decisions cross over more than once, it spans every input decided both ways.
+    The lowest input must be decided low and the highest high, or the ramp did not cross the trip
+    point with the sense that the logic assumes.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    comp = _flags(comp, "comp")
+    if inputs.shape != comp.shape or inputs.ndim != 1 or inputs.size < 4:
+        raise ValueError("the ramp needs at least four decisions, each with one input")
+    if not np.all(np.isfinite(inputs)):
+        raise ValueError("ramp inputs must be finite")
+    order = np.argsort(inputs, kind="stable")
+    ends = comp[order[0]], comp[order[-1]]
+    if ends != (0, 1):
+        raise ValueError(
+            f"the ramp does not cross the trip point: its lowest input gave comp {ends[0]} and its highest {ends[1]}"
+        )
+    highest_low = float(inputs[comp == 0].max())
+    lowest_high = float(inputs[comp == 1].min())
+    return min(highest_low, lowest_high), max(highest_low, lowest_high)
+
+
+def judge(held, comp, swap, trip, allowance=READ_ALLOWANCE_V):
+    """Decisions against a trip point measured apart from them.
+
+    An input above the trip bracket by more than the allowance must give comp 1, and one below it
+    comp 0. Inputs closer than that are counted but not judged. Returns (wrong, close).
+    """
+    inputs = comparator_input(held, swap)
+    comp = _flags(comp, "comp")
+    if comp.shape != inputs.shape:
+        raise ValueError("comp must have one value for each decision")
+    lower, upper = trip
+    if not lower <= upper:
+        raise ValueError(f"the trip bracket {trip} is not ordered")
+    above = inputs > upper + allowance
+    below = inputs < lower - allowance
+    wrong = np.count_nonzero(above & (comp == 0)) + np.count_nonzero(below & (comp == 1))
+    return int(wrong), int(np.count_nonzero(~above & ~below))
 
 
 def comparator_input(held, swap):

@@ -1,4 +1,5 @@
-"""Final code of each seed's transistor calibration beside the code that the rule gives from its null."""
+"""Final code of each seed's transistor calibration beside the code that the rule gives from its null
+and the comparator's trip point measured in the same run."""
 
 import glob
 import math
@@ -25,10 +26,15 @@ def figures(path):
 
 def seed_row(folder):
     trace = decisions.read_decisions(os.path.join(folder, "decisions.txt"))
-    wrong, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
-    if not (math.isfinite(low) and math.isfinite(high)):
-        raise ValueError(f"{folder}: the decisions bracket no threshold")
-    threshold = (low + high) / 2
+    ramp = decisions.read_trip(os.path.join(folder, "trip.txt"))
+    trip = decisions.trip_point(ramp["input"], ramp["comp"])
+    wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trip)
+    threshold = sum(trip) / 2
+    try:
+        _, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
+        fitted = (low + high) / 2 if math.isfinite(low) and math.isfinite(high) else math.nan
+    except ValueError:
+        fitted = math.nan
     table = decisions.transfer(trace["code"], trace["held"])
     plain, swapped, average = decisions.rule_code(table, threshold)
     printed = figures(os.path.join(folder, "run.log"))
@@ -39,8 +45,10 @@ def seed_row(folder):
     return {
         "untrimmed_mv": float(printed["untrimmed_mv"][0]),
         "null": decisions.null_code(table),
-        "threshold_mv": threshold * 1e3,
+        "trip_mv": threshold * 1e3,
+        "fitted_mv": fitted * 1e3,
         "wrong": wrong,
+        "close": close,
         "rule": (plain, swapped, average),
         "final": int(round(float(printed["final_code"][0]))),
         "offset_mv": max(float(value) for value in printed["offset_mv"]),
@@ -54,7 +62,7 @@ def main(arguments):
     if not folders:
         raise SystemExit(f"seed_record: no sample folders under {arguments[0]}")
     misses = 0
-    print("seed untrimmed_mv null threshold_mv wrong rule_plain rule_swapped rule_code final_code offset_mv")
+    print("seed untrimmed_mv null trip_mv fitted_mv wrong close rule_plain rule_swapped rule_code final_code offset_mv")
     for folder in folders:
         try:
             row = seed_row(folder)
@@ -64,7 +72,8 @@ def main(arguments):
         plain, swapped, average = row["rule"]
         misses += row["final"] != average or row["wrong"] != 0
         print(
-            f"{seed} {row['untrimmed_mv']:.3f} {row['null']:.2f} {row['threshold_mv']:.3f} {row['wrong']} "
+            f"{seed} {row['untrimmed_mv']:.3f} {row['null']:.2f} {row['trip_mv']:.3f} {row['fitted_mv']:.3f} "
+            f"{row['wrong']} {row['close']} "
             f"{plain} {swapped} {average} {row['final']} {row['offset_mv']:.3f}"
         )
     print(f"seeds whose final code differs from the rule's = {misses}")

@@ -1,10 +1,13 @@
 clkgen timing at 49.5 % and 50.5 % input duty
 
+.include $ROOT/benches/clock_load.spice
+
 * supplies, one per copy for its own current
 vdd_lo vdd_lo 0 {vdd}
 vdd_hi vdd_hi 0 {vdd}
-vdd_lo_filter vdd_lo_filter 0 {vdd}
-vdd_hi_filter vdd_hi_filter 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+vmid mid 0 {vdd/2}
+vquarter quarter 0 {vdd/4}
 ven en_source 0 pwl(0 0 40n 0 40.1n {vdd})
 ren en_source en 50
 
@@ -16,70 +19,14 @@ rclk_hi clk_hi_source clk_hi 50
 
 xlo clk_lo en ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_lo 0 clkgen
 xhi clk_hi en ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi vdd_hi 0 clkgen
-xlo_filter clk_lo en ph1_lo_filter ph1b_lo_filter ph1e_lo_filter ph1eb_lo_filter ph2_lo_filter ph2b_lo_filter ph2e_lo_filter ph2eb_lo_filter vdd_lo_filter 0 clkgen
-xhi_filter clk_hi en ph1_hi_filter ph1b_hi_filter ph1e_hi_filter ph1eb_hi_filter ph2_hi_filter ph2b_hi_filter ph2e_hi_filter ph2eb_hi_filter vdd_hi_filter 0 clkgen
 
-* 200 fF on every output
-c1_lo ph1_lo 0 200f
-c2_lo ph1b_lo 0 200f
-c3_lo ph1e_lo 0 200f
-c4_lo ph1eb_lo 0 200f
-c5_lo ph2_lo 0 200f
-c6_lo ph2b_lo 0 200f
-c7_lo ph2e_lo 0 200f
-c8_lo ph2eb_lo 0 200f
-c1_hi ph1_hi 0 200f
-c2_hi ph1b_hi 0 200f
-c3_hi ph1e_hi 0 200f
-c4_hi ph1eb_hi 0 200f
-c5_hi ph2_hi 0 200f
-c6_hi ph2b_hi 0 200f
-c7_hi ph2e_hi 0 200f
-c8_hi ph2eb_hi 0 200f
-
-* the filter's own load, from the gate widths at 2.34 fF a micron of nmos and 2.12 fF a micron of pmos
-* (a tg's 24 um nmos is 56 fF). ph1 drives ten tg gates (the input branch samples through two) and
-* the CMFB switches of the three OTAs, ph2 eight tg gates and the CMFB switches, and each early
-* phase eight tg_top gates, whose nmos is 8 um and pmos 16 um, with 0.68 pF of load capacitor on each
-* early complement
-c1_lo_filter ph1_lo_filter 0 620f
-c2_lo_filter ph1b_lo_filter 0 1240f
-c3_lo_filter ph1e_lo_filter 0 150f
-c4_lo_filter ph1eb_lo_filter 0 950f
-c5_lo_filter ph2_lo_filter 0 510f
-c6_lo_filter ph2b_lo_filter 0 1000f
-c7_lo_filter ph2e_lo_filter 0 150f
-c8_lo_filter ph2eb_lo_filter 0 950f
-c1_hi_filter ph1_hi_filter 0 620f
-c2_hi_filter ph1b_hi_filter 0 1240f
-c3_hi_filter ph1e_hi_filter 0 150f
-c4_hi_filter ph1eb_hi_filter 0 950f
-c5_hi_filter ph2_hi_filter 0 510f
-c6_hi_filter ph2b_hi_filter 0 1000f
-c7_hi_filter ph2e_hi_filter 0 150f
-c8_hi_filter ph2eb_hi_filter 0 950f
-
-* clock lines across the core, as the filter's estimated wiring
-cw1_lo_filter ph1_lo_filter 0 155f
-cw2_lo_filter ph1b_lo_filter 0 155f
-cw3_lo_filter ph1e_lo_filter 0 110f
-cw4_lo_filter ph1eb_lo_filter 0 110f
-cw5_lo_filter ph2_lo_filter 0 155f
-cw6_lo_filter ph2b_lo_filter 0 155f
-cw7_lo_filter ph2e_lo_filter 0 110f
-cw8_lo_filter ph2eb_lo_filter 0 110f
-cw1_hi_filter ph1_hi_filter 0 155f
-cw2_hi_filter ph1b_hi_filter 0 155f
-cw3_hi_filter ph1e_hi_filter 0 110f
-cw4_hi_filter ph1eb_hi_filter 0 110f
-cw5_hi_filter ph2_hi_filter 0 155f
-cw6_hi_filter ph2b_hi_filter 0 155f
-cw7_hi_filter ph2e_hi_filter 0 110f
-cw8_hi_filter ph2eb_hi_filter 0 110f
+* the filter's switch gates and clock lines on every output
+xload_lo ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo mid quarter vdd_load 0 clock_load
+xload_hi ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi mid quarter vdd_load 0 clock_load
 
 .control
-save vdd_lo vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_hi#branch ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi vdd_lo_filter#branch ph1_lo_filter ph1b_lo_filter ph1e_lo_filter ph1eb_lo_filter ph2_lo_filter ph2b_lo_filter ph2e_lo_filter ph2eb_lo_filter vdd_hi_filter#branch ph1_hi_filter ph1b_hi_filter ph1e_hi_filter ph1eb_hi_filter ph2_hi_filter ph2b_hi_filter ph2e_hi_filter ph2eb_hi_filter
-* start from zero with en low, because the operating point of four copies does not converge and
+save vdd_lo vdd_lo#branch ph1_lo ph1b_lo ph1e_lo ph1eb_lo ph2_lo ph2b_lo ph2e_lo ph2eb_lo vdd_hi#branch ph1_hi ph1b_hi ph1e_hi ph1eb_hi ph2_hi ph2b_hi ph2e_hi ph2eb_hi
+* start from zero with en low, because the operating point of the copies does not converge and
 * the transient fallback stops at slow_cold
 tran 20p 135n uic
 
@@ -96,7 +43,7 @@ let low = supply*0.1
 let high = supply*0.9
 let start = 99n
 
-foreach duty lo hi lo_filter hi_filter
+foreach duty lo hi
   let missed = supply_missed
 
   * en low: every phase low, every complement high, leakage only

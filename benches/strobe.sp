@@ -1,6 +1,10 @@
 comparator strobe timing against ph1, through the delay line and kit gates of the IP top
 
+.include $ROOT/benches/clock_load.spice
+
 vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vquarter quarter 0 {vdd/4}
 ven en_source 0 pwl(0 0 15n 0 15.1n {vdd})
 ren en_source en 50
 
@@ -15,16 +19,9 @@ vstrobe strobe_logic 0 pwl(0 0 25.22n 0 25.24n {vdd} 50.22n {vdd} 50.24n 0
 + 125.22n 0 125.24n {vdd} 150.22n {vdd} 150.24n 0)
 xbstb strobe strobe_logic vdd 0 sg13g2_buf_1
 
-* clock generator with the filter's phase loads (as in the clkgen bench)
+* clock generator with the filter's switch gates and clock lines, as in the clkgen bench
 xclk clk en ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 clkgen
-cph1 ph1 0 620f
-cph1b ph1b 0 1240f
-cph1e ph1e 0 150f
-cph1eb ph1eb 0 950f
-cph2 ph2 0 510f
-cph2b ph2b 0 1000f
-cph2e ph2e 0 150f
-cph2eb ph2eb 0 950f
+xload ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb mid quarter vdd 0 clock_load
 
 * comparator clock as in the IP top
 xdelay clk en lateb vdd 0 strobe_delay
@@ -51,6 +48,10 @@ save clk ph1 ph1e ph1eb strobeclk out vdd
 * start from zero with en low, as the clkgen bench does
 tran 100p 152n uic
 
+* a failed measure keeps its old value, so each one starts out unset in every cycle. a figure that
+* rests on a missed measure prints -1, which fails its row, and a missed decision counts as wrong.
+let unset = 1e30
+let supply = unset
 meas tran supply avg v(vdd) from=20n to=70n
 let half = supply/2
 let high = supply*0.9
@@ -65,21 +66,40 @@ while cycle lt 2
   let edge = (75 + 50*cycle)*1n
   let before = edge - 1n
   let after = edge + 1n
-  meas tran ph1_rise when v(ph1)=$&half rise=1 td=$&before
-  meas tran fire when v(strobeclk)=$&half rise=1 td=$&before
-  let from = ph1_rise
+  foreach measure ph1_rise fire early_fall early_rise decided next_edge level
+    let {$measure} = unset
+  end
+  let fire_ns = -1
+  let switch_lead_ns = -1
+  let decided_ns = -1
+  let read_margin_ns = -1
+  let wrong = 1
 
-  * the early phase starts to open its switches at 90% on the falling phase or 10% on its complement
-  meas tran early_fall when v(ph1e)=$&high fall=1 td=$&from
-  meas tran early_rise when v(ph1eb)=$&low rise=1 td=$&from
-  meas tran decided when v(out)=$&half cross=1 td=$&fire
-  meas tran next_edge when v(clk)=$&half rise=1 td=$&after
-  meas tran level find v(out) at=$&next_edge
-  let fire_ns = (fire - ph1_rise)*1e9
-  let switch_lead_ns = (min(early_fall, early_rise) - fire)*1e9
-  let decided_ns = (decided - fire)*1e9
-  let read_margin_ns = (next_edge - decided)*1e9
-  let wrong = (level gt half) ne expected[$&cycle]
+  if supply lt unset
+    meas tran ph1_rise when v(ph1)=$&half rise=1 td=$&before
+    meas tran fire when v(strobeclk)=$&half rise=1 td=$&before
+    meas tran next_edge when v(clk)=$&half rise=1 td=$&after
+  end
+  if (ph1_rise lt unset) and (fire lt unset)
+    let fire_ns = (fire - ph1_rise)*1e9
+    let from = ph1_rise
+
+    * the early phase starts to open its switches at 90% on the falling phase or 10% on its complement
+    meas tran early_fall when v(ph1e)=$&high fall=1 td=$&from
+    meas tran early_rise when v(ph1eb)=$&low rise=1 td=$&from
+    meas tran decided when v(out)=$&half cross=1 td=$&fire
+  end
+  if (early_fall lt unset) and (early_rise lt unset)
+    let switch_lead_ns = (min(early_fall, early_rise) - fire)*1e9
+  end
+  if (decided lt unset) and (next_edge lt unset)
+    let decided_ns = (decided - fire)*1e9
+    let read_margin_ns = (next_edge - decided)*1e9
+    meas tran level find v(out) at=$&next_edge
+  end
+  if level lt unset
+    let wrong = (level gt half) ne expected[$&cycle]
+  end
   echo "fire_ns = $&fire_ns"
   echo "switch_lead_ns = $&switch_lead_ns"
   echo "decided_ns = $&decided_ns"

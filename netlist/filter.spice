@@ -63,14 +63,14 @@ cwxn xinn vss 10f
 cwcp cinp vss 5f
 cwcn cinn vss 5f
 
-* clock lines. the blocks of the core cover about 0.18 mm2 (three ota of 37415 um2, six cint of
-* 10310 um2, eight branches of about 800 um2), about 510 um a side at 70% fill. each line runs the
-* length of the core and taps every ota (100 um) and branch (30 um) that it reaches, 1.05 mm for the
-* late phases and 0.75 mm for the early ones, which reach no ota. a 0.5 um metal3 line with
+* clock lines. the blocks of the core cover about 0.16 mm2 (three ota of 37415 um2, four cint of
+* 10310 um2, eight branches of about 800 um2), about 480 um a side at 70% fill. each line runs the
+* length of the core and taps every ota (100 um) and branch (30 um) that it reaches, 1.02 mm for the
+* late phases and 0.72 mm for the early ones, which reach no ota. a 0.5 um metal3 line with
 * neighbours 1 um away on both sides takes 0.148 fF/um from the nominal coefficients of the kit's
 * magic extraction rules (12.0 aF/um2 of area, 31.4 aF/um of fringe an edge, 37.7 aF/um of sidewall
-* over the spacing less 0.045 um), with the neighbours taken as ground. the clock trunks inside the
-* ota come with its extraction.
+* over the spacing less 0.045 um), with the neighbours taken as ground. that is 151 fF and 107 fF,
+* rounded up to 155 fF and 110 fF. the clock trunks inside the ota come with its extraction.
 cwph1 ph1 vss 155f
 cwph1b ph1b vss 155f
 cwph2 ph2 vss 155f
@@ -79,9 +79,4 @@ cwph1e ph1e vss 110f
 cwph1eb ph1eb vss 110f
 cwph2e ph2e vss 110f
 cwph2eb ph2eb vss 110f
-
-* early complement loads. each early complement drives eight tg_top pmos gates of 0.27 pF, and these
-* 0.68 pF bring it back to the 0.95 pF that the clock generator's gaps and leads were set with
-xcph1eb ph1eb vss cap_cmim w=21.3u l=21.3u
-xcph2eb ph2eb vss cap_cmim w=21.3u l=21.3u
 .ends filter

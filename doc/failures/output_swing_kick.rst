@@ -265,3 +265,7 @@ edge, +26 mV of common mode and +17 mV of differential on INT1 at fast_hot in th
 Dummy gates beside them would cancel it, but they would add up to 0.24 pF to ph1 and ph2, whose drivers
 set the gap and lead rows, and would load INT2 in its integrating phase, where settling keeps 0.34 ns of
 margin. They were not tried.
+
+The two 0.68 pF capacitors of attempt 2 were later removed, when the clock generator was sized for the gates
+and lines that it drives (Clock generator on the filter's own gates). The swing and THD were not run again
+on that generator.

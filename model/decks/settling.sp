@@ -46,7 +46,7 @@ xtrim vdd 0 0 0 0 vbp trimp3 trimn3 vdd 0 trimdac
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* estimated wiring, clock lines and early complement loads, as in the filter
+* estimated wiring and clock lines, as in the filter
 cwg2p g2p 0 5f
 cwg2n g2n 0 5f
 cwg3p g3p 0 5f
@@ -63,8 +63,6 @@ cwph1e ph1e 0 110f
 cwph1eb ph1eb 0 110f
 cwph2e ph2e 0 110f
 cwph2eb ph2eb 0 110f
-xcph1eb ph1eb 0 cap_cmim w=21.3u l=21.3u
-xcph2eb ph2eb 0 cap_cmim w=21.3u l=21.3u
 
 * the run starts from the operating point with the clock stopped in ph2. Conductances that exist only
 * at time zero give the floating switched-capacitor nodes the values of the running circuit. From a

@@ -27,7 +27,7 @@ xc11n inn v1n g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 input_branc
 xc21p vcmo vcmo g1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 xc21n vcmo vcmo g1p vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd 0 branch
 
-* estimated wiring, clock lines and early complement loads, as in the filter
+* estimated wiring and clock lines, as in the filter
 cwg1p g1p 0 5f
 cwg1n g1n 0 5f
 cwv1p v1p 0 20f
@@ -40,8 +40,6 @@ cwph1e ph1e 0 110f
 cwph1eb ph1eb 0 110f
 cwph2e ph2e 0 110f
 cwph2eb ph2eb 0 110f
-xcph1eb ph1eb 0 cap_cmim w=21.3u l=21.3u
-xcph2eb ph2eb 0 cap_cmim w=21.3u l=21.3u
 
 * operating point with the clock stopped in ph2, as in the settling deck of INT2 and INT3
 bdc1p g1p 0 i = time > 0 ? 0 : 1e-6 * (v(g1p) - v(vcmi) + (v(v1p) - v(v1n))/2)

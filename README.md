@@ -77,9 +77,12 @@ the mismatch of its block decks only, so they are statistically equivalent draws
 same number, not the same draws (doc/model.rst).
 
 The output swing row is met since the top-plate gates were balanced: the pmos of tg_top was cut from 56 um to
-16 um so that its overlap charge cancels the nmos's, and a 0.68 pF capacitor on each early complement keeps the
-clock generator's load and edges (doc/failures/output_swing_kick.rst, two recorded attempts). THD lost about 1 dB
-of margin with it and stays met. The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the
+16 um so that its overlap charge cancels the nmos's (doc/failures/output_swing_kick.rst, two recorded attempts).
+THD lost about 1 dB of margin with it and stays met.
+The figures above were taken with a 0.68 pF capacitor on each early complement, which held the clock generator's
+load. The capacitors are gone since the clock generator was sized for the gates that it drives, and its benches
+load every line with those gates (Clock generator on the filter's own gates). The drawn core,
+signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the
 same clone: DRC clean, LVS matched, the extracted integrator settling in 10.66 ns at slow_cold and 85 C and the
 planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 

@@ -545,3 +545,30 @@ for its rows.
 The run of commit 1981010 before it failed on three runs (doc/failures/calibration_input_pin_timestep.rst and
 doc/model.rst) and took 15687 CPU seconds and 41 minutes without the drawn core's configuration, which did not
 start.
+
+Clock benches on the filter's gates
+-----------------------------------
+
+The clkgen and strobe benches load every clock line with the switch gates that it drives in the filter, 140
+kit devices a generator (Clock generator on the filter's own gates). User time of one nominal run at tt
+(``signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt --samples 0 -j 1``, a machine shared with
+other runs), before on commit b8b5f1d and after on the circuit and benches of commit 00edc2b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - Before
+     - After
+   * - clkgen
+     - 12 (3 samples and nominal at each corner)
+     - 63.9 s
+     - 66.5 s
+   * - strobe
+     - 12 (3 samples and nominal at each corner)
+     - 8.8 s
+     - 18.1 s and 20.3 s
+
+The strobe bench's 12 runs at tt, slow_cold and fast_hot with 3 samples took 178 s and 204 s of user time in
+two runs of the same circuit.

@@ -40,11 +40,14 @@ calibration-worst: cosim layout
 calibration-dac-full: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner fast_hot --samples 2 --at level=1 -j $(JOBS) --out build/records/calibration_dac_full
 
-# shortest bench of every block at the crossings of the supply, temperature and passive ranges
+# shortest bench of every block at the crossings of the supply, temperature and passive ranges;
+# the clock generator and the strobe with mismatch samples 1 to 3, as in the sign-off
 CROSSINGS := slow_cold_high,fast_hot_low,tt_passives_wcs,tt_passives_bcs
 crossings: cosim layout
-	for bench in stability headroom switch comparator clkgen trim settling; do \
+	for bench in stability headroom switch comparator trim settling; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings/$$bench || exit 1; done
+	for bench in clkgen strobe; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 3 -j $(JOBS) --out build/records/crossings/$$bench || exit 1; done
 
 # drawn integrator core, read by both configurations; the ota is simulated from Magic's
 # extraction with its fingers merged, since one device a finger costs ten times the run time

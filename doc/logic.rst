@@ -128,8 +128,9 @@ output offset vos1 + (vos2 + vos3)/2 by the rule above. A case whose held output
 0.3 LSB of a threshold stops the run, because the filter's ringing could then turn the decision.
 
 Every calibration is checked for the code of each search, the final code held for 20 clocks after done,
-done at exactly the edge that the waits of cal_ctrl give, ten strobes, and isolate high at every edge before
-done. The reenable case also drops en after done and again 150 clocks into a calibration, and checks done
+done at edge 341, done within the specification's 10 us of en rising, ten strobes, and isolate high at every
+edge before done. The testbench writes the waits of the sequence above as its own figures, so a change to the
+waits of cal_ctrl fails the done check instead of moving the expected edge with it. The reenable case also drops en after done and again 150 clocks into a calibration, and checks done
 low, isolate high and code 15 at the next rising edge, then a full recalibration each time.
 
 .. list-table::

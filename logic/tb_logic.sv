@@ -7,6 +7,20 @@ module tb_logic;
   // a decision closer than this to its threshold could go either way once the filter rings
   localparam real MARGIN_LSB = 0.3;
 
+  // calibration sequence as documented, in clocks from the code applied to its strobe cycle
+  localparam int SYNC_EDGES = 2;
+  localparam int WAIT_HOLD = 60;
+  localparam int WAIT_FIRST = 32;
+  localparam int WAIT_SWAPPED_FIRST = 33;
+  localparam int WAIT_STEP8 = 28;
+  localparam int WAIT_STEP4 = 23;
+  localparam int WAIT_STEP2 = 18;
+  localparam int WAIT_STEP1 = 13;
+  localparam int WAIT_DONE = 40;
+
+  // done limit after en rises
+  localparam real DONE_LIMIT_NS = 10000.0;
+
   logic       clk = 1'b0;
   logic       en = 1'b0;
   real        vin = 0.0;
@@ -118,12 +132,12 @@ module tb_logic;
     expected_second = search_code(-vcmp, offset, lsb);
     expected_code = (expected_first + expected_second + 1) / 2;
 
-    // synchroniser, first trial, four steps, swapped first trial, four steps, settle
-    expected_done = $bits(dut.sync) + dut.WAIT_START
-                  + (dut.WAIT_MID + 1)
-                  + 2 * (dut.WAIT_STEP8 + dut.WAIT_STEP4 + dut.WAIT_STEP2 + dut.WAIT_STEP1 + 4)
-                  + (dut.WAIT_SWAP + 1)
-                  + dut.WAIT_DONE;
+    // a decision is taken one clock after its strobe cycle
+    expected_done = SYNC_EDGES + WAIT_HOLD + (WAIT_FIRST + 1)
+                  + (WAIT_STEP8 + 1) + (WAIT_STEP4 + 1) + (WAIT_STEP2 + 1) + (WAIT_STEP1 + 1)
+                  + (WAIT_SWAPPED_FIRST + 1)
+                  + (WAIT_STEP8 + 1) + (WAIT_STEP4 + 1) + (WAIT_STEP2 + 1) + (WAIT_STEP1 + 1)
+                  + WAIT_DONE;
 
     $display("case %s: output offset %.4f mV, vcmp %.4f mV, lsb %.4f mV", case_name,
              1e3 * offset, 1e3 * vcmp, 1e3 * lsb);
@@ -141,14 +155,20 @@ module tb_logic;
   task automatic calibrate(input string label);
     int edge_count = 0, done_edge = -1, strobes = 0, early_isolate = 0;
     int first = -1, second = -1, held_code;
+    realtime rise_time, done_time = -1.0;
 
     raise_en();
+    rise_time = $realtime;
 
-    while (done_edge < 0 && edge_count < expected_done + 50) begin
+    // runs on past the limit, so a late done is still counted
+    while (done_edge < 0 && edge_count < DONE_LIMIT_NS / (2 * HALF_CLOCK) + 50) begin
       @(posedge clk);
       edge_count++;
       #1;
-      if (done === 1'b1) done_edge = edge_count;
+      if (done === 1'b1) begin
+        done_edge = edge_count;
+        done_time = $realtime - 1.0 - rise_time;
+      end
       else if (isolate !== 1'b1) early_isolate++;
 
       // decision read at the falling edge, once the comparator has fired
@@ -163,6 +183,7 @@ module tb_logic;
     check({label, " first search code"}, expected_first, first);
     check({label, " swapped search code"}, expected_second, second);
     check({label, " done clock"}, expected_done, done_edge);
+    check({label, " done within 10 us"}, 1, done_time >= 0.0 && done_time <= DONE_LIMIT_NS);
     check({label, " strobes"}, 10, strobes);
     check({label, " isolate low before done"}, 0, early_isolate);
 

@@ -1,6 +1,9 @@
 .subckt cint ap am bp bm vss
-* ap/am take the top plates, bp/bm the bottom plates, which carry the substrate capacitance and face the driven side
-* 8 um square units: 96 fF each from the kit's 1.5 fF/um2 plus fringe, 16 units a side
+* ap/am take the top plates, on the virtual grounds; bp/bm the bottom plates, which carry the substrate
+* capacitance and face the driven outputs
+* 8 um square units, 16 a side: 97.3 fF each, 96 fF of area at the kit's 1.5 fF/um2 and 1.3 fF of edge
+* the cell is simulated from its drawn layout, whose extraction adds the plate-to-substrate and wiring
+* capacitance, so this schematic carries none and serves LVS
 xcp1 ap bp cap_cmim w=8u l=8u
 xcp2 ap bp cap_cmim w=8u l=8u
 xcp3 ap bp cap_cmim w=8u l=8u

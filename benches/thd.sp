@@ -26,19 +26,31 @@ save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n) v(xf.vcmo)
 tran 1n 3.6u uic
 wrdata thd.txt v(outp)-v(outn)
 
-* peak swing a side about vcmo over the analysed period
+* peak swing of each side about vcmo over the analysed period
 meas tran vcmo avg v(xf.vcmo) from=2u to=3.6u
-meas tran high1 max v(xf.v1p) from=2u to=3.6u
-meas tran low1 min v(xf.v1p) from=2u to=3.6u
-meas tran high2 max v(xf.v2p) from=2u to=3.6u
-meas tran low2 min v(xf.v2p) from=2u to=3.6u
-meas tran high3 max v(outp) from=2u to=3.6u
-meas tran low3 min v(outp) from=2u to=3.6u
-let swing_v = max(high1-vcmo, vcmo-low1)
+meas tran high1p max v(xf.v1p) from=2u to=3.6u
+meas tran low1p min v(xf.v1p) from=2u to=3.6u
+meas tran high1n max v(xf.v1n) from=2u to=3.6u
+meas tran low1n min v(xf.v1n) from=2u to=3.6u
+meas tran high2p max v(xf.v2p) from=2u to=3.6u
+meas tran low2p min v(xf.v2p) from=2u to=3.6u
+meas tran high2n max v(xf.v2n) from=2u to=3.6u
+meas tran low2n min v(xf.v2n) from=2u to=3.6u
+meas tran high3p max v(outp) from=2u to=3.6u
+meas tran low3p min v(outp) from=2u to=3.6u
+meas tran high3n max v(outn) from=2u to=3.6u
+meas tran low3n min v(outn) from=2u to=3.6u
+let swing_v = max(high1p-vcmo, vcmo-low1p)
 echo "swing_v = $&swing_v"
-let swing_v = max(high2-vcmo, vcmo-low2)
+let swing_v = max(high1n-vcmo, vcmo-low1n)
 echo "swing_v = $&swing_v"
-let swing_v = max(high3-vcmo, vcmo-low3)
+let swing_v = max(high2p-vcmo, vcmo-low2p)
+echo "swing_v = $&swing_v"
+let swing_v = max(high2n-vcmo, vcmo-low2n)
+echo "swing_v = $&swing_v"
+let swing_v = max(high3p-vcmo, vcmo-low3p)
+echo "swing_v = $&swing_v"
+let swing_v = max(high3n-vcmo, vcmo-low3n)
 echo "swing_v = $&swing_v"
 .endc
 .end

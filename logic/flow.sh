@@ -16,6 +16,9 @@ test -f "$results/6_final.odb" || { echo "no 6_final.odb" >&2; exit 1; }
 metrics=$work/logs/ihp-sg13g2/cal_ctrl/base/5_2_route.json
 test -f "$metrics" || { echo "no routing metrics" >&2; exit 1; }
 
+# parasitics for the timing report
+test -s "$results/6_final.spef" || { echo "6_final.spef missing or empty" >&2; exit 1; }
+
 RESULTS_DIR=$results PLATFORM_DIR=$flow_home/platforms/ihp-sg13g2 \
   CAL_CTRL_SDC=$root/logic/flow/constraint.sdc \
   openroad -no_init -no_splash -exit "$root/logic/flow/report.tcl" > "$work/report.log" 2>&1 \

@@ -2,6 +2,9 @@ import json
 import re
 import sys
 
+CORNERS = ("slow", "fast")
+NUMBER = r"-?[0-9.]+(?:e-?\d+)?"
+
 
 def route_drc_errors(metrics_text):
     metrics = json.loads(metrics_text)
@@ -11,26 +14,36 @@ def route_drc_errors(metrics_text):
     return int(metrics[key])
 
 
-def report_figures(report_text):
-    patterns = {
-        "unrouted": r"^unrouted_nets = (\d+)$",
-        "antenna": r"^antenna_violations = (\d+)$",
-        "setup": r"^worst slack max (-?[0-9.]+(?:e-?\d+)?)$",
-        "hold": r"^worst slack min (-?[0-9.]+(?:e-?\d+)?)$",
-    }
-    figures = {}
-    for name, pattern in patterns.items():
-        found = re.findall(pattern, report_text, re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"timing report holds {len(found)} lines for {name}")
-        figures[name] = float(found[0])
-    return figures
+def single(pattern, report_text, what):
+    found = re.findall(pattern, report_text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"timing report holds {len(found)} lines for {what}")
+    return float(found[0])
+
+
+def corner_slacks(report_text):
+    """Worst slack of each check at each corner, from the lines 'worst slack max|min CORNER VALUE'."""
+    slacks = {"max": {}, "min": {}}
+    for line in re.findall(r"^worst slack.*$", report_text, re.MULTILINE):
+        match = re.fullmatch(rf"worst slack (max|min) (\w+) ({NUMBER})", line.strip())
+        if not match or match[2] not in CORNERS:
+            raise ValueError(f"unreadable slack line: {line!r}")
+        if match[2] in slacks[match[1]]:
+            raise ValueError(f"timing report repeats the {match[1]} slack at the {match[2]} corner")
+        slacks[match[1]][match[2]] = float(match[3])
+    for min_max, by_corner in slacks.items():
+        for corner in CORNERS:
+            if corner not in by_corner:
+                raise ValueError(f"timing report lacks the {min_max} slack at the {corner} corner")
+    return slacks
 
 
 def flow_figures(metrics_text, report_text):
-    report = report_figures(report_text)
-    violations = route_drc_errors(metrics_text) + int(report["unrouted"]) + int(report["antenna"])
-    return {"violations": violations, "setup_slack_ns": report["setup"], "hold_slack_ns": report["hold"]}
+    unrouted = single(r"^unrouted_nets = (\d+)$", report_text, "unrouted")
+    antenna = single(r"^antenna_violations = (\d+)$", report_text, "antenna")
+    slacks = corner_slacks(report_text)
+    violations = route_drc_errors(metrics_text) + int(unrouted) + int(antenna)
+    return {"violations": violations, "setup_slack_ns": slacks["max"], "hold_slack_ns": slacks["min"]}
 
 
 def main(argv):
@@ -39,8 +52,12 @@ def main(argv):
     with open(argv[1]) as metrics, open(argv[2]) as report:
         figures = flow_figures(metrics.read(), report.read())
     print(f"violations = {figures['violations']}")
-    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+
+    # one value a corner under each name, slow first
+    for corner in CORNERS:
+        print(f"{corner} corner")
+        print(f"setup_slack_ns = {figures['setup_slack_ns'][corner]:.4f}")
+        print(f"hold_slack_ns = {figures['hold_slack_ns'][corner]:.4f}")
 
 
 if __name__ == "__main__":

@@ -29,5 +29,15 @@ foreach corner {slow fast} {
 
 puts "unrouted_nets = $unrouted"
 puts "antenna_violations = $antenna"
-report_worst_slack -max -digits 4
-report_worst_slack -min -digits 4
+
+# worst slack at each corner on its own
+foreach corner {slow fast} {
+  foreach min_max {max min} {
+    set ends [find_timing_paths -path_delay $min_max -scenes $corner -sort_by_slack -group_path_count 1]
+    if {[llength $ends] == 0} {
+      puts "no $min_max path at the $corner corner"
+      exit 1
+    }
+    puts "worst slack $min_max $corner [sta::format_time [[lindex $ends 0] slack] 4]"
+  }
+}

@@ -219,7 +219,10 @@ derated by 5% (0.95 early, 1.05 late).
 
 The flow repairs timing after the clock tree with the constraints read again, with a hold margin of 0.1 ns.
 violations is the detailed router's DRC count plus antenna violations and unrouted signal nets on the final
-database.
+database. The script prints the worst setup and hold slack of each corner on its own, slow first, under the
+names setup_slack_ns and hold_slack_ns, so the rows judge both corners. It fails if either corner is missing
+from the timing report, if a slack line cannot be read, or if the extracted parasitics (6_final.spef) are
+missing or empty.
 
 Results
 -------
@@ -259,3 +262,21 @@ parasitics.
      - 29 flip-flops, 3373 um2 of standard cells on an 18385 um2 die
 
 The logic bench took 2.7 s of CPU time and the flow 112 s of CPU time (107 s wall), each on one thread.
+
+With the literal waits, the 10 us check and the slack of each corner, both benches ran again, the logic bench
+on commit 4b3b3d3 and the flow on commit 99bb79f (``signoff sim signoff/dacsmoothingfilter.toml logic --out
+build/runs/logic`` and the same with flow). The logic bench gave 0 failures in 83 checks over the 9 cases, and unknown_outputs 0, in 3.0 s of
+CPU time. The flow gave 0 violations in 90 s of CPU time (114 s wall).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - setup_slack_ns
+     - hold_slack_ns
+   * - slow (1.08 V, 125 C)
+     - 3.919
+     - 0.374
+   * - fast (1.32 V, -40 C)
+     - 4.500
+     - 0.095

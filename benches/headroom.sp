@@ -38,12 +38,16 @@ cwg3n g3n 0 5f
 cwg1p g1p 0 5f
 cwg1n g1n 0 5f
 
+* held state of the clock generator with en low. without it the operating point failed in gmin and
+* source stepping at slow_cold, and converged only through the transient fallback
+.nodeset v(ph1)=0 v(ph1e)=0 v(ph2)=0 v(ph2e)=0 v(ph1b)={vdd} v(ph1eb)={vdd} v(ph2b)={vdd} v(ph2eb)={vdd}
+.nodeset v(xclk.request1)=0 v(xclk.request2)=0
+
 .control
 save v(vdd) v(g3p) v(g3n) v(xota3.tail) v(g1p) v(g1n) v(xota1.tail) v(o3p) v(o3n) v(o1p) v(o1n) v(vcmo) v(vcmi) i(vdd1) i(vdd3)
-* start from zero with en low, the power-up state, since with en low and every switch open the
-* operating point converged at slow_cold only through the transient fallback. the virtual-ground
-* common mode then settles with a time constant of about 0.12 us, so the figures are read from 1.1 us
-tran 0.1n 1.2u uic
+* from the powered-down operating point. once en rises the virtual-ground common mode settles with a
+* time constant of about 0.12 us, so the figures are read from 1.1 us
+tran 0.1n 1.2u
 let vgs3 = v(xota3.tail) - (v(g3p) + v(g3n))/2
 let vgs1 = v(xota1.tail) - (v(g1p) + v(g1n))/2
 let tail3 = v(vdd) - v(xota3.tail)

@@ -69,7 +69,7 @@ instead of zero, which moved no figure by more than 0.05 mV.
 
 Before is ``signoff sim signoff/dacsmoothingfilter.toml headroom --corner tt,slow_cold,fast_hot -j 2`` on
 commit b8b5f1d, after is the same command at tt and at slow_cold and fast_hot on commit bd7e2e5, both with the
-ota extracted. The largest change, 0.05 mV of tail voltage at slow_cold, is far below a tenth of the
+drawn core extracted. The largest change, 0.05 mV of tail voltage at slow_cold, is far below a tenth of the
 smallest margin (6.9 mV of vgs at slow_cold). The run at tt took 171 s of CPU time before and 192 s after (user
 time of the command, each run alone at tt on a machine shared with other runs). Both runs took the same number
 of time points (27637 and 27629) and the operating point itself takes about 1.3 s, so the difference is the

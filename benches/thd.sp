@@ -16,10 +16,11 @@ xh clk ibias outp outn vdd 0 harness
 * trim at code 16, input connected, comparator idle
 xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
 
-* looser than the configuration's 1e-4; the figures move by under a tenth of their margins at tt.
-* chgtol keeps its default here: at 5e-14, as in the other filter benches, thd moved by 2.9 dB at tt,
-* more than a tenth of its margin
-.options reltol=1e-3
+* the distortion comes from top-plate charges of 1 to 2 fC, so the charge floor sits well below them.
+* at slow_cold, reltol 1e-4 with chgtol 1e-15 gave -62.83 dB and with 1e-16 -62.76 dB, against -62.16 dB
+* at reltol 1e-3 and the default chgtol of 1e-14; the looser setting moved the figure by 0.67 dB, more
+* than a tenth of its 2.2 dB margin (Simulation time, THD at slow_cold)
+.options reltol=1e-4 chgtol=1e-15
 
 .control
 save v(outp) v(outn) v(xf.v1p) v(xf.v1n) v(xf.v2p) v(xf.v2n) v(xf.vcmo)

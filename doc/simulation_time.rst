@@ -5,10 +5,12 @@ A filter transient spends about 90% of its time evaluating devices, so its cost 
 transistors and the number of time points. The sign-off must fit 250 CPU minutes and 40 minutes on 8
 cores with the drawn core. Three measures hold it there.
 
-* The filter transients (calibration, response, thd, image, settling, startup and the drawn core's
-  integrator bench) set reltol to 1e-3 in the deck, against 1e-4 in the configuration, and all of them
-  but thd also set chgtol to 5e-14, against the default 1e-14. Each was taken only where every figure
-  moved by less than a tenth of its margin at tt, as the tables below show.
+* The filter transients (calibration, response, image, settling, startup and the drawn core's
+  integrator bench) set reltol to 1e-3 and chgtol to 5e-14 in the deck, against 1e-4 and the default
+  1e-14 in the configuration. Each was taken only where every figure moved by less than a tenth of its
+  margin at tt, as the tables below show. thd ran at reltol 1e-3 with the default chgtol until the check
+  at slow_cold below moved it by more than a tenth of its margin there; it now runs at reltol 1e-4 and
+  chgtol 1e-15.
 * The drawn ota is simulated from Magic's extraction with the fingers of each device merged into one
   device, as the schematic writes it (doc/failures/extracted_fingers.rst). With one device a finger the
   image bench took 1704 CPU seconds at tt instead of 145.
@@ -572,3 +574,32 @@ other runs), before on commit b8b5f1d and after on the circuit and benches of co
 
 The strobe bench's 12 runs at tt, slow_cold and fast_hot with 3 samples took 178 s and 204 s of user time in
 two runs of the same circuit.
+
+THD at slow_cold
+----------------
+
+THD has the thinnest locked margin, 2.2 dB at slow_cold, and comes from top-plate charges of 1 to 2 fC,
+below the default chgtol of 1e-14 C. ``signoff sim signoff/dacsmoothingfilter.toml thd --corner
+slow_cold`` on the netlists of commit b8b5f1d, with the deck's options line changed in a copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck options
+     - thd_db
+     - User time
+   * - reltol 1e-3, default chgtol (CI run of commit fb0e6e2)
+     - -62.16 dB
+     -
+   * - reltol 1e-4, chgtol 1e-15
+     - -62.83 dB
+     - 1180.5 s
+   * - reltol 1e-4, chgtol 1e-16
+     - -62.76 dB
+     - 1411 s
+
+Tightening the charge floor from 1e-15 to 1e-16 moves the figure by 0.07 dB, so 1e-15 has converged it;
+the looser setting was 0.67 dB pessimistic, more than a tenth of the margin (0.22 dB). The deck now keeps
+reltol 1e-4 and chgtol 1e-15. The runs shared the machine with other simulations, so the user times are
+upper figures. The swing that the same deck reads on the p sides at slow_cold in the 1e-15 run was
+0.2287 V, 0.2378 V and 0.2180 V at the three OTA outputs.

@@ -8,24 +8,24 @@ offset calibration of the whole IP with its logic, with the DAC held at a fixed 
 
 * time-step guard on the comparator, outside the IP: the latch's node charges lie below chgtol, and
 * with nothing else switching the simulator stepped over its regeneration 300 to 400 ps at a time,
-* which gear integration damps. A 250 ps sine on 1 pF, gated by the comparator clock's rise and
-* decaying with 1 ns, holds every step to about 40 ps while the latch regenerates, wherever the
-* logic's waits place the strobe (a 500 ps sine left steps of up to 71 ps). The copies load no node
-* of the IP. Each decision's largest step is written beside it and judged by the post step.
-bstrobecopy strobecopy 0 v = v(xip.strobeclk)
-rstrobelag strobecopy strobelag 1k
-cstrobelag strobelag 0 1p
-bguard guardsine 0 v = max(v(strobecopy)-v(strobelag), 0)*sin(2*3.14159265*time/250p)
+* which gear integration damps. A 250 ps sine on 1 pF, scaled by the comparator clock and by how far
+* the latch is from a decision, holds every step to about 37 ps from the clock's rise until the latch
+* has regenerated, wherever the logic's waits place the strobe, and vanishes once it has decided. It
+* reads the IP's nodes and loads none. Each decision's largest step is written beside it and judged
+* by the post step. (A sine gated by the clock's rise alone and decaying over 1 ns left steps of up
+* to 97 ps in decisions that took longer to regenerate.)
+bguard guardsine 0 v = max(v(xip.strobeclk)/v(vdd), 0)*max(1 - 1.25*abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))/v(vdd), 0)*sin(2*3.14159265*time/250p)
 cguard guardsine 0 1p
 
 * trip point of the comparator, the reference that the decisions are judged against: en falls at
-* 9.3 us, and from 9.35 us switches hold outp and outn through 1 kOhm, about the output resistance
-* of the filter's last stage, since the comparator's kickback moves the trip point with the source
-* resistance (0.1 mV on one seed between 1 Ohm and 1 kOhm). The differential ramp runs from -5 mV to
-* +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to +5 mV, one
-* strobe a step, 45 strobes every 15 ns from 9.4 us. The logic is in reset then, so the swap gates
-* pass the output straight; a swapped decision sees the trip point with the output reversed.
-.model forceswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+* 9.3 us, and from 9.35 us switches hold outp and outn through 1 Ohm on a differential ramp of -5 mV
+* to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to +5 mV, one
+* strobe a step, 45 strobes every 15 ns from 9.4 us. The powered-down output stage pulls the outputs
+* towards vss, and through 1 kOhm the common mode fell to where the comparator's input pair did not
+* conduct, so no strobe decided; the source is stiff, and the allowance of the post step covers the
+* kick's dependence on it. The logic is in reset then, so the swap gates pass the output straight;
+* a swapped decision sees the trip point with the output reversed.
+.model forceswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .model clockswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 vtripgate tripgate 0 pwl(0 0 9.35u 0 9.351u 1)
 vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.505u {vcm-0.75m} 9.955u {vcm+0.75m} 10.06u {vcm+2.5m})

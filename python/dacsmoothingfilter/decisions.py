@@ -11,9 +11,12 @@ DECISION_COLUMNS = ("time", "swap", "code", "comp", "held", "step")
 LARGEST_STEP_S = 50e-12
 HELD_COLUMNS = ("code", "code_start", "code_end", "offset")
 TRIP_COLUMNS = ("input", "comp", "step")
-# the held output is read as the comparator clock rises, and the comparator integrates its input over
-# about a nanosecond after that, while the output still moves by a few tens of microvolts
-READ_ALLOWANCE_V = 0.1e-3
+# decisions this close to the trip point are counted but not judged: the held output is read as the
+# comparator clock rises and the comparator integrates its input over the next 1.4 to 2.5 ns, while
+# the output still moves by a few tens of microvolts (0.1 mV); and the trip point is measured from a
+# stiff source, while the kick into the filter's output moved it by up to 0.11 mV on the two seeds
+# tried with a 1 kOhm source (0.1 mV)
+READ_ALLOWANCE_V = 0.2e-3
 
 
 def _table(path, columns):

@@ -43,7 +43,15 @@ def flow_figures(metrics_text, report_text):
     antenna = single(r"^antenna_violations = (\d+)$", report_text, "antenna")
     slacks = corner_slacks(report_text)
     violations = route_drc_errors(metrics_text) + int(unrouted) + int(antenna)
-    return {"violations": violations, "setup_slack_ns": slacks["max"], "hold_slack_ns": slacks["min"]}
+    cell_area = single(rf"^cell_area_um2 = ({NUMBER})$", report_text, "the cell area")
+    die_area = single(rf"^die_area_um2 = ({NUMBER})$", report_text, "the die area")
+    return {
+        "violations": violations,
+        "setup_slack_ns": slacks["max"],
+        "hold_slack_ns": slacks["min"],
+        "cell_area_um2": cell_area,
+        "die_area_um2": die_area,
+    }
 
 
 def main(argv):
@@ -52,6 +60,8 @@ def main(argv):
     with open(argv[1]) as metrics, open(argv[2]) as report:
         figures = flow_figures(metrics.read(), report.read())
     print(f"violations = {figures['violations']}")
+    print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
+    print(f"die_area_um2 = {figures['die_area_um2']:.1f}")
 
     # one value a corner under each name, slow first
     for corner in CORNERS:

@@ -11,6 +11,8 @@ spec.loader.exec_module(flow_figures)
 REPORT = """[INFO ANT-0002] Found 0 net violations.
 unrouted_nets = 2
 antenna_violations = 1
+cell_area_um2 = 3373.2
+die_area_um2 = 18385.0
 worst slack max slow 3.9189
 worst slack min slow 0.4120
 worst slack max fast 11.2034
@@ -26,7 +28,8 @@ def test_known_report():
     figures = flow_figures.flow_figures(metrics(4), REPORT)
     assert figures == {"violations": 7,
                        "setup_slack_ns": {"slow": 3.9189, "fast": 11.2034},
-                       "hold_slack_ns": {"slow": 0.412, "fast": -0.0951}}
+                       "hold_slack_ns": {"slow": 0.412, "fast": -0.0951},
+                       "cell_area_um2": 3373.2, "die_area_um2": 18385.0}
 
 
 def test_setup_and_hold_not_swapped():
@@ -35,7 +38,8 @@ def test_setup_and_hold_not_swapped():
     assert figures["setup_slack_ns"]["slow"] == 0.5 and figures["hold_slack_ns"]["slow"] == 2.0
 
 
-@pytest.mark.parametrize("line", ["unrouted_nets", "antenna_violations", "worst slack max", "worst slack min"])
+@pytest.mark.parametrize("line", ["unrouted_nets", "antenna_violations", "worst slack max", "worst slack min",
+                                  "cell_area_um2", "die_area_um2"])
 def test_missing_line_fails(line):
     report = "\n".join(row for row in REPORT.splitlines() if not row.startswith(line))
     with pytest.raises(ValueError):

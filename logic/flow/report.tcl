@@ -27,6 +27,20 @@ foreach corner {slow fast} {
   report_checks -path_delay min -scenes $corner -group_path_count 1 -format full_clock_expanded -digits 4
 }
 
+# standard-cell area without the fillers, and the die
+set block [ord::get_db_block]
+set dbu [expr {double([$block getDbUnitsPerMicron])}]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getType] eq "CORE_SPACER"} continue
+  set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / ($dbu * $dbu)}]
+}
+set die [$block getDieArea]
+set die_area [expr {([$die xMax] - [$die xMin]) * ([$die yMax] - [$die yMin]) / ($dbu * $dbu)}]
+puts "cell_area_um2 = [format %.1f $cell_area]"
+puts "die_area_um2 = [format %.1f $die_area]"
+
 puts "unrouted_nets = $unrouted"
 puts "antenna_violations = $antenna"
 

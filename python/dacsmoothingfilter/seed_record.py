@@ -62,13 +62,17 @@ def main(arguments):
     if not folders:
         raise SystemExit(f"seed_record: no sample folders under {arguments[0]}")
     misses = 0
+    failed = 0
     print("seed untrimmed_mv null trip_mv fitted_mv wrong close rule_plain rule_swapped rule_code final_code offset_mv")
     for folder in folders:
+        seed = folder.rsplit("_", 1)[1]
         try:
             row = seed_row(folder)
         except ValueError as error:
-            raise SystemExit(f"seed_record: {error}")
-        seed = folder.rsplit("_", 1)[1]
+            # a seed whose run stopped or left no trace is a row of the record, and fails it
+            print(f"{seed} failed: {error}")
+            failed += 1
+            continue
         plain, swapped, average = row["rule"]
         misses += row["final"] != average or row["wrong"] != 0
         print(
@@ -76,8 +80,10 @@ def main(arguments):
             f"{row['wrong']} {row['close']} "
             f"{plain} {swapped} {average} {row['final']} {row['offset_mv']:.3f}"
         )
-    print(f"seeds whose final code differs from the rule's = {misses}")
-
+    print(f"seeds whose final code differs from the rule's or with a wrong decision = {misses}")
+    print(f"seeds that gave no record = {failed}")
+    if failed:
+        raise SystemExit(1)
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -8,38 +8,46 @@ offset calibration of the whole IP with its logic, with the DAC held at a fixed 
 
 * time-step guard on the comparator, outside the IP: the latch's node charges lie below chgtol, and
 * with nothing else switching the simulator stepped over its regeneration 300 to 400 ps at a time,
-* which gear integration damps. A 250 ps sine on 1 pF, scaled by the comparator clock and by how far
-* the latch is from a decision, holds every step to about 37 ps from the clock's rise until the latch
-* has regenerated, wherever the logic's waits place the strobe, and vanishes once it has decided. It
-* reads the IP's nodes and loads none. Each decision's largest step is written beside it and judged
-* by the post step. (A sine gated by the clock's rise alone and decaying over 1 ns left steps of up
-* to 97 ps in decisions that took longer to regenerate.)
-bguard guardsine 0 v = max(v(xip.strobeclk)/v(vdd), 0)*max(1 - 1.25*abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))/v(vdd), 0)*sin(2*3.14159265*time/250p)
+* which gear integration damps. A 250 ps sine on 1 pF holds every step to about 37 ps while the logic
+* holds strobe high or the comparator clock is high, and while the latch is still short of a decision,
+* so from before the comparator clock rises until the latch has decided, wherever the logic's waits
+* place the strobe; it vanishes once the latch has decided. It reads the IP's nodes and loads none.
+* Each decision's largest step is written beside it and judged by the post step. (Gated by the
+* comparator clock alone, the step that crossed the clock's rise reached 65 to 255 ps.)
+bguard guardsine 0 v = max(max(v(xip.strobe), v(xip.strobeclk)), 0)/v(vdd)*max(1 - 1.25*abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))/v(vdd), 0)*sin(2*3.14159265*time/250p)
 cguard guardsine 0 1p
 
-* trip point of the comparator, the reference that the decisions are judged against: en falls at
-* 9.3 us, and from 9.35 us switches hold outp and outn through 1 Ohm on a differential ramp of -5 mV
-* to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to +5 mV, one
-* strobe a step, 45 strobes every 15 ns from 9.4 us. The powered-down output stage pulls the outputs
-* towards vss, and through 1 kOhm the common mode fell to where the comparator's input pair did not
-* conduct, so no strobe decided; the source is stiff, and the allowance of the post step covers the
-* kick's dependence on it. The logic is in reset then, so the swap gates pass the output straight;
-* a swapped decision sees the trip point with the output reversed.
+* trip point of the comparator in each swap state, the reference that the decisions are judged
+* against: en falls at 9.3 us, and from 9.35 us switches hold outp and outn through 1 Ohm on a
+* differential ramp of -5 mV to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV
+* and 0.5 mV to +5 mV, one strobe a step, 45 strobes every 15 ns from 9.4 us. The logic is in reset
+* then, so the swap gates pass the output straight. From 10.07 us a switch holds swap high through
+* 20 Ohm against its buffer (swapb follows through its inverter), and the same ramp runs again from
+* 10.105 us, seen reversed by the comparator through the other pair of swap gates. The powered-down
+* output stage pulls the outputs towards vss, and through 1 kOhm the common mode fell to where the
+* comparator's input pair did not conduct, so no strobe decided; the source is stiff, and the
+* allowance of the post step covers the kick's dependence on it.
 .model forceswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .model clockswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 vtripgate tripgate 0 pwl(0 0 9.35u 0 9.351u 1)
-vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.505u {vcm-0.75m} 9.955u {vcm+0.75m} 10.06u {vcm+2.5m})
-vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.505u {vcm+0.75m} 9.955u {vcm-0.75m} 10.06u {vcm-2.5m})
+vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.505u {vcm-0.75m} 9.955u {vcm+0.75m} 10.06u {vcm+2.5m}
++ 10.07u {vcm+2.5m} 10.08u {vcm-2.5m} 10.105u {vcm-2.5m} 10.21u {vcm-0.75m} 10.66u {vcm+0.75m} 10.765u {vcm+2.5m})
+vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.505u {vcm+0.75m} 9.955u {vcm-0.75m} 10.06u {vcm-2.5m}
++ 10.07u {vcm-2.5m} 10.08u {vcm+2.5m} 10.105u {vcm+2.5m} 10.21u {vcm+0.75m} 10.66u {vcm-0.75m} 10.765u {vcm-2.5m})
 sforcep forcep outp tripgate 0 forceswitch
 sforcen forcen outn tripgate 0 forceswitch
 vtripclk tripclk 0 pulse(0 {vdd} 9.4u 100p 100p 7.4n 15n)
 rtripclk tripclk tripclk_r 50
 sforceclk tripclk_r xip.strobeclk tripgate 0 clockswitch
+vswapgate swapgate 0 pwl(0 0 10.07u 0 10.071u 1)
+vswapforce swapforce 0 {vdd}
+rswapforce swapforce swapforce_r 20
+sforceswap swapforce_r xip.swap swapgate 0 clockswitch
 
 .control
 save v(outp) v(outn) v(done) v(vdd) v(clk) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
 save v(xip.strobeclk) v(xip.comp) v(xip.swap) v(xip.xf.xcmp.on) v(xip.xf.xcmp.op)
-tran 1n 10.08u uic
+tran 1n 10.785u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let half = v(vdd)/2
@@ -124,22 +132,28 @@ let final_code = -1
 meas tran final_code find bits at=$&t2
 echo "final_code = $&final_code"
 
-* trip point: the ramp's input as each of the 45 forced strobes rises, comp 14 ns later, before the
-* next one, and the largest step while the latch regenerates
-echo "input comp step" > trip.txt
+* trip point: the ramp's input as each of the 90 forced strobes rises, swap then, comp 14 ns later,
+* before the next one, and the largest step while the latch regenerates
+echo "input swap comp step" > trip.txt
 let count = 0
-while count lt 45
+while count lt 90
   let at_fire = 9.4u + count*15n + 50p
+  if count ge 45
+    let at_fire = 10.105u + (count - 45)*15n + 50p
+  end
   let at_read = at_fire + 14n
   let input = 1
+  let swap_read = -1
   let comp_read = -1
   let regenerated = 1
   meas tran input find vout at=$&at_fire
+  meas tran swap_read find v(xip.swap) at=$&at_fire
   meas tran comp_read find v(xip.comp) at=$&at_read
   meas tran regenerated when latch=$&midlevel rise=1 td=$&at_fire
   let largest = vecmax(step*((step_end gt at_fire) and (step_end le regenerated)))
+  let swap_read = swap_read gt midlevel
   let comp_read = comp_read gt midlevel
-  echo "$&input $&comp_read $&largest" >> trip.txt
+  echo "$&input $&swap_read $&comp_read $&largest" >> trip.txt
   let count = count + 1
 end
 wrdata calibration.txt vout v(done)

@@ -185,16 +185,20 @@ def calibration():
     try:
         trace = decisions.read_decisions(os.path.join(folder, "decisions.txt"))
         ramp = decisions.read_trip(os.path.join(folder, "trip.txt"))
-        trip = decisions.trip_point(ramp["input"], ramp["comp"])
-        wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trip)
+        trips = decisions.trip_points(ramp)
+        wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trips)
         ends = decisions.search_codes(trace["code"], trace["comp"], trace["swap"])
     except ValueError as error:
         raise SystemExit(f"post: {error}")
-    # the reference: the comparator's own trip point, measured on the bench's ramp after the
-    # calibration in the same run
-    print(f"trip_low_mv = {trip[0] * 1e3:.4g}")
-    print(f"trip_high_mv = {trip[1] * 1e3:.4g}")
-    print(f"trip_mv = {(trip[0] + trip[1]) / 2 * 1e3:.4g}")
+    # the reference: the comparator's own trip point in each swap state, measured on the bench's
+    # ramps after the calibration in the same run, in the comparator's own input
+    for state, name in ((0, "trip"), (1, "trip_swapped")):
+        lower, upper = trips[state]
+        print(f"{name}_low_mv = {lower * 1e3:.4g}")
+        print(f"{name}_high_mv = {upper * 1e3:.4g}")
+        print(f"{name}_mv = {(lower + upper) / 2 * 1e3:.4g}")
+    # what the other pair of swap gates moves the comparator's threshold by
+    print(f"swap_shift_mv = {(sum(trips[1]) - sum(trips[0])) / 2 * 1e3:.4g}")
     # beside it, the threshold that fits the decisions themselves best, where they bracket one
     try:
         fitted_wrong, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])

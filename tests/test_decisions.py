@@ -18,6 +18,7 @@ from dacsmoothingfilter.decisions import (
     search_codes,
     transfer,
     trip_point,
+    trip_points,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -151,8 +152,17 @@ def ramp(trip=0.6e-3):
     return inputs, (inputs > trip).astype(int)
 
 
-def write_ramp(path, inputs, comp, step=30e-12):
-    lines = ["input comp step"] + [f"{value:.6g} {flag} {step:.6g}" for value, flag in zip(inputs, comp)]
+def both(plain=0.6e-3, swapped=0.6e-3):
+    """Trip brackets of a made-up comparator in both swap states, as judge takes them."""
+    return {0: trip_point(*ramp(plain)), 1: trip_point(*ramp(swapped))}
+
+
+def write_ramp(path, inputs, comp, step=30e-12, swapped_trip=None):
+    """The bench's trip table: the output ramp with swap low, then the same ramp with swap high, which
+    the comparator sees reversed and decides against its swapped trip point."""
+    swapped_trip = 0.6e-3 if swapped_trip is None else swapped_trip
+    lines = ["input swap comp step"] + [f"{value:.6g} 0 {flag} {step:.6g}" for value, flag in zip(inputs, comp)]
+    lines += [f"{value:.6g} 1 {int(-value > swapped_trip)} {step:.6g}" for value in inputs]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -189,12 +199,39 @@ def test_trip_point_with_the_sense_reversed_fails():
 
 
 def test_decisions_against_the_trip_point():
-    trip = trip_point(*ramp())
-    assert judge(*trace("decisions_held.txt"), trip) == (0, 0)
-    assert judge(*trace("decisions_switching_step.txt"), trip) == (1, 0)
+    assert judge(*trace("decisions_held.txt"), both()) == (0, 0)
+    assert judge(*trace("decisions_switching_step.txt"), both()) == (1, 0)
     held, comp, swap = trace("decisions_held.txt")
-    assert judge(held, comp, swap, trip_point(*ramp(-0.6e-3)))[0] == 2
-    assert judge(held, comp, swap, trip_point(*ramp(0.3e-3))) == (0, 1)
+    assert judge(held, comp, swap, both(-0.6e-3, -0.6e-3))[0] == 2
+    assert judge(held, comp, swap, both(0.3e-3, 0.3e-3)) == (0, 1)
+
+
+def test_each_swap_state_has_its_own_trip_point():
+    held, comp, swap = trace("decisions_held.txt")
+    # the swapped decisions alone judged against a lower threshold
+    wrong_plain, _ = judge(held, comp, swap, both(0.6e-3, 0.6e-3))
+    wrong_swapped, _ = judge(held, comp, swap, both(0.6e-3, -0.6e-3))
+    assert wrong_plain == 0
+    assert wrong_swapped > 0
+    assert wrong_swapped < judge(held, comp, swap, both(-0.6e-3, -0.6e-3))[0]
+
+
+def test_trip_points_read_each_state_in_the_comparator_input(tmp_path):
+    inputs, comp = ramp(0.6e-3)
+    table = read_trip(write_ramp(tmp_path / "trip.txt", inputs, comp, swapped_trip=-1.2e-3))
+    trips = trip_points(table)
+    assert trips[0][0] < 0.6e-3 < trips[0][1]
+    assert trips[1][0] < -1.2e-3 < trips[1][1]
+
+
+def test_ramp_without_a_swapped_half_fails(tmp_path):
+    inputs, comp = ramp()
+    path = write_ramp(tmp_path / "trip.txt", inputs, comp)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if line.split()[1] != "1") + "\n")
+    kept = read_trip(path)
+    assert not np.any(kept["swap"] == 1)
+    with pytest.raises(ValueError, match="swap 1"):
+        trip_points(kept)
 
 
 def test_garbled_or_missing_ramp_fails(tmp_path):
@@ -202,8 +239,8 @@ def test_garbled_or_missing_ramp_fails(tmp_path):
         read_trip(tmp_path / "trip.txt")
     inputs, comp = ramp()
     path = write_ramp(tmp_path / "trip.txt", inputs, comp)
-    assert np.array_equal(read_trip(path)["comp"], comp)
-    path.write_text(path.read_text().replace(" 1 3e-11\n", " 0.5 3e-11\n", 1))
+    assert np.array_equal(read_trip(path)["comp"][:100], comp)
+    path.write_text(path.read_text().replace(" 0 1 3e-11\n", " 0 0.5 3e-11\n", 1))
     with pytest.raises(ValueError, match="comp"):
         read_trip(path)
 
@@ -233,6 +270,8 @@ def test_post_prints_the_figures(tmp_path):
     assert "wrong_decisions = 1" in lines
     assert "close_decisions = 0" in lines
     assert "trip_mv = 0.6061" in lines
+    assert "trip_swapped_mv = 0.6061" in lines
+    assert "swap_shift_mv = 0" in lines
     assert lines.count("search_code = 16") == 2
     assert "average_code = 16" in lines
     assert "offset_code15_mv = -2.95" in lines

@@ -17,7 +17,10 @@ def sample(folder, trip_v, decisions="decisions_held.txt"):
     folder.mkdir(parents=True)
     shutil.copy(CASES / decisions, folder / "decisions.txt")
     inputs = np.linspace(-5e-3, 5e-3, 45)
-    rows = ["input comp step"] + [f"{value:.6g} {int(value > trip_v)} 3.7e-11" for value in inputs]
+    # the same ramp of the output in both swap states; swapped, the comparator sees it reversed
+    rows = ["input swap comp step"]
+    rows += [f"{value:.6g} 0 {int(value > trip_v)} 3.7e-11" for value in inputs]
+    rows += [f"{value:.6g} 1 {int(-value > trip_v)} 3.7e-11" for value in inputs]
     (folder / "trip.txt").write_text("\n".join(rows) + "\n")
     (folder / "run.log").write_text("untrimmed_mv = 1.2\noffset_mv = 0.3\noffset_mv = 0.31\nfinal_code = 16\n")
     (folder / "post.log").write_text("wrong_decisions = 0\n")
@@ -40,8 +43,8 @@ def test_every_seed_is_a_row(tmp_path):
     seed_1 = next(line.split() for line in lines if line.startswith("1 "))
     seed_2 = next(line.split() for line in lines if line.startswith("2 "))
     # wrong decisions against each run's own trip point: none at +0.6 mV, some at -0.6 mV
-    assert seed_1[5] == "0"
-    assert seed_2[5] != "0"
+    assert seed_1[6] == "0"
+    assert seed_2[6] != "0"
     assert "seeds that gave no record = 0" in lines
 
 

@@ -10,7 +10,7 @@ DECISION_COLUMNS = ("time", "swap", "code", "comp", "held", "step")
 # the latch regenerates with a time constant of tens of picoseconds, which coarser steps damp out
 LARGEST_STEP_S = 50e-12
 HELD_COLUMNS = ("code", "code_start", "code_end", "offset")
-TRIP_COLUMNS = ("input", "comp", "step")
+TRIP_COLUMNS = ("input", "swap", "comp", "step")
 # decisions this close to the trip point are counted but not judged: the held output is read as the
 # comparator clock rises and the comparator integrates its input over the next 1.4 to 2.5 ns, while
 # the output still moves by a few tens of microvolts (0.1 mV); and the trip point is measured from a
@@ -87,8 +87,8 @@ def read_held(path, codes=(15, 16)):
 
 
 def read_trip(path, largest_step=LARGEST_STEP_S):
-    """Comparator decisions on the bench's ramp after the calibration: the input, comp and the
-    largest time step while the latch regenerated, which must resolve it as for the decisions."""
+    """Comparator decisions on the bench's ramps after the calibration: the held output, swap, comp and
+    the largest time step while the latch regenerated, which must resolve it as for the decisions."""
     table = _table(path, TRIP_COLUMNS)
     for index, step in enumerate(table["step"]):
         if not 0 < step <= largest_step:
@@ -96,8 +96,25 @@ def read_trip(path, largest_step=LARGEST_STEP_S):
                 f"{path}: ramp strobe {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
                 f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
             )
+    table["swap"] = _flags(table["swap"], "swap")
     table["comp"] = _flags(table["comp"], "comp")
     return table
+
+
+def trip_points(ramp):
+    """Trip bracket of the comparator in each swap state, {0: (lower, upper), 1: (lower, upper)}, in
+    the comparator's own input, from a ramp table that holds both states."""
+    trips = {}
+    for state in (0, 1):
+        rows = ramp["swap"] == state
+        if not np.any(rows):
+            raise ValueError(f"the ramp holds no strobe with swap {state}")
+        inputs = comparator_input(ramp["input"][rows], ramp["swap"][rows])
+        try:
+            trips[state] = trip_point(inputs, ramp["comp"][rows])
+        except ValueError as error:
+            raise ValueError(f"swap {state}: {error}") from None
+    return trips
 
 
 def trip_point(inputs, comp):
@@ -125,19 +142,25 @@ def trip_point(inputs, comp):
     return min(highest_low, lowest_high), max(highest_low, lowest_high)
 
 
-def judge(held, comp, swap, trip, allowance=READ_ALLOWANCE_V):
-    """Decisions against a trip point measured apart from them.
+def judge(held, comp, swap, trips, allowance=READ_ALLOWANCE_V):
+    """Decisions against trip points measured apart from them, one bracket for each swap state.
 
-    An input above the trip bracket by more than the allowance must give comp 1, and one below it
-    comp 0. Inputs closer than that are counted but not judged. Returns (wrong, close).
+    An input above its state's trip bracket by more than the allowance must give comp 1, and one
+    below it comp 0. Inputs closer than that are counted but not judged. Returns (wrong, close).
     """
     inputs = comparator_input(held, swap)
+    swap = _flags(swap, "swap")
     comp = _flags(comp, "comp")
     if comp.shape != inputs.shape:
         raise ValueError("comp must have one value for each decision")
-    lower, upper = trip
-    if not lower <= upper:
-        raise ValueError(f"the trip bracket {trip} is not ordered")
+    lower = np.empty(inputs.shape)
+    upper = np.empty(inputs.shape)
+    for state in (0, 1):
+        low, high = trips[state]
+        if not low <= high:
+            raise ValueError(f"the trip bracket {trips[state]} of swap {state} is not ordered")
+        lower[swap == state] = low
+        upper[swap == state] = high
     above = inputs > upper + allowance
     below = inputs < lower - allowance
     wrong = np.count_nonzero(above & (comp == 0)) + np.count_nonzero(below & (comp == 1))
@@ -243,7 +266,9 @@ def null_code(table):
 
 def rule_code(table, threshold, bits=TRIM_BITS):
     """End codes of the plain and the swapped search and their average rounded half up, for an output
-    table against one comparator threshold."""
+    table against the comparator's threshold: one value, or one for each swap state (plain, swapped)
+    in the comparator's own input."""
+    thresholds = tuple(threshold) if np.ndim(threshold) else (threshold, threshold)
     table = np.asarray(table, dtype=float)
     if table.size != 2**bits:
         raise ValueError(f"the table must hold {2**bits} codes")
@@ -252,7 +277,7 @@ def rule_code(table, threshold, bits=TRIM_BITS):
         trial_bit = 1 << (bits - 1)
         trial = trial_bit
         while trial_bit:
-            comp = int((-table[trial] if swap else table[trial]) > threshold)
+            comp = int((-table[trial] if swap else table[trial]) > thresholds[swap])
             decided = trial & ~trial_bit if comp != swap else trial
             trial_bit >>= 1
             trial = decided | trial_bit

@@ -1,5 +1,5 @@
 """Final code of each seed's transistor calibration beside the code that the rule gives from its null
-and the comparator's trip point measured in the same run."""
+and the comparator's trip points, in each swap state, measured in the same run."""
 
 import glob
 import math
@@ -27,16 +27,16 @@ def figures(path):
 def seed_row(folder):
     trace = decisions.read_decisions(os.path.join(folder, "decisions.txt"))
     ramp = decisions.read_trip(os.path.join(folder, "trip.txt"))
-    trip = decisions.trip_point(ramp["input"], ramp["comp"])
-    wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trip)
-    threshold = sum(trip) / 2
+    trips = decisions.trip_points(ramp)
+    wrong, close = decisions.judge(trace["held"], trace["comp"], trace["swap"], trips)
+    thresholds = (sum(trips[0]) / 2, sum(trips[1]) / 2)
     try:
         _, (low, high) = decisions.disagreements(trace["held"], trace["comp"], trace["swap"])
         fitted = (low + high) / 2 if math.isfinite(low) and math.isfinite(high) else math.nan
     except ValueError:
         fitted = math.nan
     table = decisions.transfer(trace["code"], trace["held"])
-    plain, swapped, average = decisions.rule_code(table, threshold)
+    plain, swapped, average = decisions.rule_code(table, thresholds)
     printed = figures(os.path.join(folder, "run.log"))
     printed.update(figures(os.path.join(folder, "post.log")))
     for name in ("final_code", "offset_mv", "untrimmed_mv"):
@@ -45,7 +45,8 @@ def seed_row(folder):
     return {
         "untrimmed_mv": float(printed["untrimmed_mv"][0]),
         "null": decisions.null_code(table),
-        "trip_mv": threshold * 1e3,
+        "trip_mv": thresholds[0] * 1e3,
+        "trip_swapped_mv": thresholds[1] * 1e3,
         "fitted_mv": fitted * 1e3,
         "wrong": wrong,
         "close": close,
@@ -63,7 +64,7 @@ def main(arguments):
         raise SystemExit(f"seed_record: no sample folders under {arguments[0]}")
     misses = 0
     failed = 0
-    print("seed untrimmed_mv null trip_mv fitted_mv wrong close rule_plain rule_swapped rule_code final_code offset_mv")
+    print("seed untrimmed_mv null trip_mv trip_swapped_mv fitted_mv wrong close rule_plain rule_swapped rule_code final_code offset_mv")
     for folder in folders:
         seed = folder.rsplit("_", 1)[1]
         try:
@@ -76,7 +77,7 @@ def main(arguments):
         plain, swapped, average = row["rule"]
         misses += row["final"] != average or row["wrong"] != 0
         print(
-            f"{seed} {row['untrimmed_mv']:.3f} {row['null']:.2f} {row['trip_mv']:.3f} {row['fitted_mv']:.3f} "
+            f"{seed} {row['untrimmed_mv']:.3f} {row['null']:.2f} {row['trip_mv']:.3f} {row['trip_swapped_mv']:.3f} {row['fitted_mv']:.3f} "
             f"{row['wrong']} {row['close']} "
             f"{plain} {swapped} {average} {row['final']} {row['offset_mv']:.3f}"
         )

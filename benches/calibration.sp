@@ -8,38 +8,41 @@ offset calibration of the whole IP with its logic, with the DAC held at a fixed 
 
 * time-step guard on the comparator, outside the IP: the latch's node charges lie below chgtol, and
 * with nothing else switching the simulator stepped over its regeneration 300 to 400 ps at a time,
-* which gear integration damps. A 250 ps sine on 1 pF holds every step to about 37 ps while the logic
-* holds strobe high or the comparator clock is high, and while the latch is still short of a decision,
-* so from before the comparator clock rises until the latch has decided, wherever the logic's waits
-* place the strobe; it vanishes once the latch has decided. It reads the IP's nodes and loads none.
-* Each decision's largest step is written beside it and judged by the post step. (Gated by the
-* comparator clock alone, the step that crossed the clock's rise reached 65 to 255 ps.)
-bguard guardsine 0 v = max(max(v(xip.strobe), v(xip.strobeclk)), 0)/v(vdd)*max(1 - 1.25*abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))/v(vdd), 0)*sin(2*3.14159265*time/250p)
+* which gear integration damps. A 250 ps sine on 1 pF holds every step to about 37 ps while the
+* comparator clock is high, or while the logic holds strobe high and the clock that the strobe delay
+* follows is high, and only while the latch is still short of a decision: from the clock edge before
+* the comparator clock rises until the latch has decided, wherever the logic's waits place the
+* strobe. It reads the IP's nodes and loads none. Each decision's largest step is written beside it
+* and judged by the post step. (Gated by the comparator clock alone, the step that crossed its rise
+* reached 65 to 255 ps.)
+bguard guardsine 0 v = max(max(v(xip.strobe)*v(clk)/v(vdd), v(xip.strobeclk)), 0)/v(vdd)*max(1 - 1.25*abs(v(xip.xf.xcmp.on) - v(xip.xf.xcmp.op))/v(vdd), 0)*sin(2*3.14159265*time/250p)
 cguard guardsine 0 1p
 
 * trip point of the comparator in each swap state, the reference that the decisions are judged
-* against: en falls at 9.3 us, and from 9.35 us switches hold outp and outn through 1 Ohm on a
-* differential ramp of -5 mV to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV
-* and 0.5 mV to +5 mV, one strobe a step, 45 strobes every 15 ns from 9.4 us. The logic is in reset
-* then, so the swap gates pass the output straight. From 10.07 us a switch holds swap high through
-* 20 Ohm against its buffer (swapb follows through its inverter), and the same ramp runs again from
-* 10.105 us, seen reversed by the comparator through the other pair of swap gates. The powered-down
-* output stage pulls the outputs towards vss, and through 1 kOhm the common mode fell to where the
-* comparator's input pair did not conduct, so no strobe decided; the source is stiff, and the
-* allowance of the post step covers the kick's dependence on it.
+* against: en falls at 9.3 us, and from 9.365 us, with the clock low, a switch holds clk low, so that
+* nothing switches but the comparator, and switches hold outp and outn through 1 Ohm on a differential
+* ramp of -5 mV to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to
+* +5 mV, one strobe a step, 45 strobes every 10 ns from 9.4 us. The logic is in reset then, so the swap
+* gates pass the output straight. From 9.85 us a switch holds swap high through 20 Ohm against its
+* buffer (swapb follows through its inverter), and the same ramp runs again from 9.87 us, seen reversed
+* by the comparator through the other pair of swap gates. The powered-down output stage pulls the
+* outputs towards vss, and through 1 kOhm the common mode fell to where the comparator's input pair did
+* not conduct, so no strobe decided; the source is stiff, and the allowance of the post step covers the
+* kick's dependence on it.
 .model forceswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .model clockswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-vtripgate tripgate 0 pwl(0 0 9.35u 0 9.351u 1)
-vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.505u {vcm-0.75m} 9.955u {vcm+0.75m} 10.06u {vcm+2.5m}
-+ 10.07u {vcm+2.5m} 10.08u {vcm-2.5m} 10.105u {vcm-2.5m} 10.21u {vcm-0.75m} 10.66u {vcm+0.75m} 10.765u {vcm+2.5m})
-vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.505u {vcm+0.75m} 9.955u {vcm-0.75m} 10.06u {vcm-2.5m}
-+ 10.07u {vcm-2.5m} 10.08u {vcm+2.5m} 10.105u {vcm+2.5m} 10.21u {vcm+0.75m} 10.66u {vcm-0.75m} 10.765u {vcm-2.5m})
+vtripgate tripgate 0 pwl(0 0 9.365u 0 9.366u 1)
+sholdclk clk 0 tripgate 0 forceswitch
+vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.47u {vcm-0.75m} 9.77u {vcm+0.75m} 9.84u {vcm+2.5m}
++ 9.845u {vcm+2.5m} 9.855u {vcm-2.5m} 9.87u {vcm-2.5m} 9.94u {vcm-0.75m} 10.24u {vcm+0.75m} 10.31u {vcm+2.5m})
+vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.47u {vcm+0.75m} 9.77u {vcm-0.75m} 9.84u {vcm-2.5m}
++ 9.845u {vcm-2.5m} 9.855u {vcm+2.5m} 9.87u {vcm+2.5m} 9.94u {vcm+0.75m} 10.24u {vcm-0.75m} 10.31u {vcm-2.5m})
 sforcep forcep outp tripgate 0 forceswitch
 sforcen forcen outn tripgate 0 forceswitch
-vtripclk tripclk 0 pulse(0 {vdd} 9.4u 100p 100p 7.4n 15n)
+vtripclk tripclk 0 pulse(0 {vdd} 9.4u 100p 100p 4.9n 10n)
 rtripclk tripclk tripclk_r 50
 sforceclk tripclk_r xip.strobeclk tripgate 0 clockswitch
-vswapgate swapgate 0 pwl(0 0 10.07u 0 10.071u 1)
+vswapgate swapgate 0 pwl(0 0 9.85u 0 9.851u 1)
 vswapforce swapforce 0 {vdd}
 rswapforce swapforce swapforce_r 20
 sforceswap swapforce_r xip.swap swapgate 0 clockswitch
@@ -47,7 +50,7 @@ sforceswap swapforce_r xip.swap swapgate 0 clockswitch
 .control
 save v(outp) v(outn) v(done) v(vdd) v(clk) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
 save v(xip.strobeclk) v(xip.comp) v(xip.swap) v(xip.xf.xcmp.on) v(xip.xf.xcmp.op)
-tran 1n 10.785u uic
+tran 1n 10.325u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let half = v(vdd)/2
@@ -132,16 +135,16 @@ let final_code = -1
 meas tran final_code find bits at=$&t2
 echo "final_code = $&final_code"
 
-* trip point: the ramp's input as each of the 90 forced strobes rises, swap then, comp 14 ns later,
+* trip point: the ramp's input as each of the 90 forced strobes rises, swap then, comp 9 ns later,
 * before the next one, and the largest step while the latch regenerates
 echo "input swap comp step" > trip.txt
 let count = 0
 while count lt 90
-  let at_fire = 9.4u + count*15n + 50p
+  let at_fire = 9.4u + count*10n + 50p
   if count ge 45
-    let at_fire = 10.105u + (count - 45)*15n + 50p
+    let at_fire = 9.87u + (count - 45)*10n + 50p
   end
-  let at_read = at_fire + 14n
+  let at_read = at_fire + 9n
   let input = 1
   let swap_read = -1
   let comp_read = -1

@@ -246,3 +246,108 @@ bench was profiled. The cases below come from that reading.
        are interdigitated so that each matched pair shares one centroid. The drawing script checks every centroid
        (doc/failures/interdigitated_fold_lines.rst for the first try).
      - The drawn core's configuration (DRC, LVS, the dummy-row fault and settling_extracted); doc/layout/ota.png.
+
+Review of the review-repairs and model landing
+----------------------------------------------
+
+The landing that made settling honest, moved the strobe and added the model, the logic's flow and the
+datasheet was read as netlists, benches, measures, model, logic and documents, and its sign-off was repeated on a
+fresh clone. The cases below continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - Two 0.68 pF MIM capacitors on ph1eb and ph2eb held the clock timing after the top-plate pmos shrank; they
+       cost about 78 uW, and the clock and strobe benches loaded fixed capacitors that no corner scales. The gap
+       and lead rows passed by 3.6 to 8.3 ps.
+     - wasted power; the thinnest rows judged on a load the circuit does not have
+     - The capacitors are gone. The early complements' pre-drivers and drivers are sized for their gates and
+       line, a weak early inverter and longer lead and guard lines re-centre the gaps and leads, and the clkgen
+       and strobe benches load every line with the kit switch devices that it drives in the filter and the
+       estimated line (doc/failures/clkgen_real_loads.rst). The generator takes 302.6 uA at tt against 490.6 uA
+       on the old bench's load, 226 uW less.
+     - clock_gap 0.2432 to 0.6491 ns and clock_lead 0.2515 to 0.3540 ns at tt, slow_cold and fast_hot with
+       nominal devices and seeds 1 to 3 (``signoff sim signoff/dacsmoothingfilter.toml clkgen --corner
+       tt,slow_cold,fast_hot --samples 3`` on commit 00edc2b), at least 43 ps inside each limit; the crossings
+       record (0.226 ns at tt_passives_bcs).
+   * - R30
+     - THD at slow_cold, -62.2 dB against -60 dB, was simulated at reltol 1e-3 with the default chgtol, above
+       the top-plate charges that make the distortion.
+     - the thinnest locked margin may be a simulator artefact
+     - thd at slow_cold gave -62.83 dB at reltol 1e-4 and chgtol 1e-15 and -62.76 dB at 1e-16; the looser
+       setting moved it by 0.67 dB, more than a tenth of the margin, so the deck keeps reltol 1e-4 and chgtol
+       1e-15.
+     - doc/simulation_time.rst (THD at slow_cold); the thd row at every corner.
+   * - R31
+     - The crossings record ran before the clock-line loads, the new delay lines and today's padding.
+     - a crossing that may miss a row is not kept or listed
+     - ``make crossings`` reran on the netlists of commit 1a08d57, with the clock generator and strobe benches on
+       seeds 1 to 3; every figure holds its row, and the table names its commit.
+     - doc/crossings.rst.
+   * - R32
+     - In the strobe bench a missed measure kept the first cycle's value, so read_margin_ns passed on a
+       comparator that never decided, and strobe.wrong_decisions was judged by no row.
+     - a row that cannot fail its own case
+     - Every measure starts each cycle unset, a missed one prints -1, a missed decision counts as wrong, and the
+       row strobe_decisions holds wrong_decisions at 0.
+     - strobe rows at every corner with seeds 1 to 3; tests/cases/strobe_no_decision.patch, whose run failed
+       strobe_read and strobe_decisions (doc/failures/strobe_missed_decision.rst).
+   * - R33
+     - The calibration's decisions were judged against a comparator threshold fitted to those same decisions,
+       so a loop error that was the same in every decision counted as none.
+     - misleading figure (calibration_decisions)
+     - After the calibration en falls and the bench forces the outputs onto a ramp through 1 Ohm while it
+       clocks the comparator, once in each swap state; each decision is judged against its own state's trip
+       point, with 0.2 mV counted but not judged, and the fitted threshold is printed beside it
+       (doc/failures/calibration_trip_reference.rst).
+     - calibration_decisions and calibration_decisions_worst_seed; tests/test_decisions.py and
+       tests/test_seed_record.py with made-to-miss traces and ramps.
+   * - R34
+     - The worst-seed reason claimed a cost of s runs at each corner on a record of older netlists.
+     - a binding item parked under a stale record
+     - The untrimmed record of seeds 1 to 8 reran at every corner on the netlists of commit 1a08d57: the worst
+       seed is 3 at tt and fast_hot, inside the locked rows' samples, and 8 at slow_cold, which the rows
+       offset_calibrated_worst_seed and calibration_decisions_worst_seed now run in CI (five runs more).
+       The pending row is gone.
+     - doc/records.rst; the two rows.
+   * - R35
+     - The model's offset rows rest on OTA gains, settling errors, offsets and a trim table never compared with
+       transistors.
+     - the model's calibration rows rest on unchecked parameters
+     - Not built yet; it belongs to the 60 MHz mode's steps.
+     - Not built yet.
+   * - R36
+     - The datasheet's area added the undrawn parts at four times their device area while the drawn cells came
+       out at 5.0 and 11.6 times, and the logic's area differed between two documents.
+     - misleading figure
+     - The total is a range with the undrawn parts at 5.0 to 11.6 times their device area, and the logic's
+       area is the flow's printed cell and die area from the named sign-off run in both documents.
+     - doc/datasheet.rst and doc/logic.rst; tests/test_flow_figures.py for the area lines.
+   * - R37
+     - The trim DAC's MSB fault reran model_offset, 27 model runs.
+     - CI cost
+     - The fault aims at calibration_forced_offsets, on nominal devices; scipy and pytest are installed once,
+       by make setup.
+     - The fault's run: on a patched copy, ``signoff sim signoff/dacsmoothingfilter.toml model --corner
+       tt,slow_cold,fast_hot --samples 0`` missed calibration_forced_offsets with 3.2464 mV at fast_hot (747 CPU s
+       for the three runs); the sign-off's fault list.
+   * - R38
+     - Output swing was read on the p sides only; the second offset window could pass silently when done was
+       late; the logic bench took its expected done clock from the design's constants; the flow printed one
+       slack; no power-down current; comments out of date; the headroom operating point fell back to a
+       transient.
+     - misleading figures
+     - thd reads both sides of every OTA output; the second window must end before en falls, or the offset
+       prints 1 V and fails; the logic bench's waits are literals, and done is checked against 10 us; the flow
+       prints each corner's setup and hold slack, requires both, and checks the parasitics file; a power-down
+       transient (powerdown_current at every corner, reported); comments of tg_top, cint and the clock lines
+       updated; the headroom bench starts from node sets at the clock generator's held state.
+     - output_swing, calibration and logic rows; tests/test_flow_figures.py; doc/logic.rst;
+       doc/failures/headroom_operating_point.rst.

@@ -10,10 +10,9 @@ Untrimmed offset on seeds 1 to 8
 
 ``make calibration-untrimmed`` runs the calibration deck's circuit up to the end of its two held codes
 (records/records.toml) on seeds 1 to 8 at every corner and prints the mean of the offsets held at codes 15 and
-16. tt ran at commit 80f7ec0 and fast_hot at commit 3aa8b61, whose calibration decks share one top with a
-time-step guard at the enable edge; both carry the netlists of the sign-off run of commit 5fdeed2. The
-slow_cold column comes from ``make calibration-seeds`` at commit 3aa8b61, whose calibration deck reads the same
-windows on the same draws.
+16. All three corners ran on the netlists of commit 1a08d57, the clock generator without its early-complement
+capacitors (``signoff sim records/records.toml untrimmed --corner C --samples 8 -j 2``, the target's command,
+one corner at a time; the earlier table, on the netlists of commit 5fdeed2, is in the history of this file).
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +22,41 @@ windows on the same draws.
      - slow_cold
      - fast_hot
    * - 1
-     - 0.391 mV
-     - 0.045 mV
-     - 0.809 mV
+     - 0.396 mV
+     - 0.025 mV
+     - 0.783 mV
    * - 2
-     - 0.980 mV
-     - 1.191 mV
-     - 0.880 mV
+     - 0.891 mV
+     - 1.113 mV
+     - 0.800 mV
    * - 3
-     - 1.943 mV
-     - 1.699 mV
-     - 2.217 mV
+     - 1.797 mV
+     - 1.602 mV
+     - 2.010 mV
    * - 4
-     - 0.429 mV
-     - 0.336 mV
-     - 0.551 mV
+     - 0.412 mV
+     - 0.317 mV
+     - 0.512 mV
    * - 5
-     - 1.071 mV
-     - 1.024 mV
-     - 1.155 mV
+     - 0.987 mV
+     - 0.951 mV
+     - 1.041 mV
    * - 6
-     - 0.446 mV
-     - 0.325 mV
-     - 0.525 mV
+     - 0.412 mV
+     - 0.298 mV
+     - 0.462 mV
    * - 7
-     - 0.128 mV
-     - 0.286 mV
-     - 0.112 mV
+     - 0.114 mV
+     - 0.261 mV
+     - 0.111 mV
    * - 8
-     - 1.855 mV
-     - 2.121 mV
-     - 1.626 mV
+     - 1.708 mV
+     - 1.972 mV
+     - 1.472 mV
 
-The worst seed is 3 at tt and fast_hot, within the sign-off's own samples 1 to 3, and 8 at slow_cold.
+The worst seed is 3 at tt and fast_hot, within the sign-off's own samples 1 to 3, and 8 at slow_cold, as on
+the earlier netlists. The sign-off therefore carries a calibration row of the project's own at slow_cold on
+samples 1 to 8 (offset_calibrated_worst_seed and calibration_decisions_worst_seed).
 
 Seed 7 at slow_cold first stopped 56.5 ns into the run, on a time step too small while en ramped through the
 enables of the clock generator, the bias and the strobe delay, in both the untrimmed and the calibration deck.

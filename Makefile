@@ -19,8 +19,8 @@ signoff: cosim layout
 coefficients:
 	PYTHONPATH=python python3 -m dacsmoothingfilter.coefficients
 
-# transistor calibration records outside CI; seeds 1 to 3 are the sign-off's own, 4 to 8 the model's
-# and 9 to 16 seeds that no other run uses
+# transistor calibration records outside CI on seeds 1 to 16 at slow_cold; seeds 1 to 3 are the
+# sign-off's own calibration runs, and no other whole-IP calibration runs seeds 4 to 16
 SEEDS ?= 16
 calibration-seeds: cosim layout
 	signoff sim signoff/dacsmoothingfilter.toml calibration --corner slow_cold --samples $(SEEDS) -j $(JOBS) --out build/records/calibration_seeds

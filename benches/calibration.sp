@@ -21,10 +21,11 @@ cguard guardsine 0 1p
 * trip point of the comparator in each swap state, the reference that the decisions are judged
 * against: en falls at 9.3 us, and from 9.365 us, with the clock low, a switch holds clk low, so that
 * nothing switches but the comparator, and switches hold outp and outn through 1 Ohm on a differential
-* ramp of -5 mV to +5 mV about vdd/2, in steps of 0.5 mV to -1.5 mV, 0.1 mV to +1.5 mV and 0.5 mV to
-* +5 mV, one strobe a step, 45 strobes every 10 ns from 9.4 us. The logic is in reset then, so the swap
-* gates pass the output straight. From 9.85 us a switch holds swap high through 20 Ohm against its
-* buffer (swapb follows through its inverter), and the same ramp runs again from 9.87 us, seen reversed
+* ramp of -5 mV to +5 mV about vdd/2, in steps of 0.5 mV to -3 mV, 0.2 mV to +3 mV and 0.5 mV to +5 mV,
+* one strobe a step, 39 strobes every 10 ns from 9.4 us; the swap gates move the trip point by up to
+* 2.4 mV at slow_cold, so the fine steps reach 3 mV. The logic is in reset then, so the swap gates
+* pass the output straight. From 9.79 us a switch holds swap high through 20 Ohm against its buffer
+* (swapb follows through its inverter), and the same ramp runs again from 9.81 us, seen reversed
 * by the comparator through the other pair of swap gates. The powered-down output stage pulls the
 * outputs towards vss, and through 1 kOhm the common mode fell to where the comparator's input pair did
 * not conduct, so no strobe decided; the source is stiff, and the allowance of the post step covers the
@@ -33,16 +34,16 @@ cguard guardsine 0 1p
 .model clockswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 vtripgate tripgate 0 pwl(0 0 9.365u 0 9.366u 1)
 sholdclk clk 0 tripgate 0 forceswitch
-vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.47u {vcm-0.75m} 9.77u {vcm+0.75m} 9.84u {vcm+2.5m}
-+ 9.845u {vcm+2.5m} 9.855u {vcm-2.5m} 9.87u {vcm-2.5m} 9.94u {vcm-0.75m} 10.24u {vcm+0.75m} 10.31u {vcm+2.5m})
-vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.47u {vcm+0.75m} 9.77u {vcm-0.75m} 9.84u {vcm-2.5m}
-+ 9.845u {vcm-2.5m} 9.855u {vcm+2.5m} 9.87u {vcm+2.5m} 9.94u {vcm+0.75m} 10.24u {vcm-0.75m} 10.31u {vcm-2.5m})
+vforcep forcep 0 pwl(0 {vcm-2.5m} 9.4u {vcm-2.5m} 9.44u {vcm-1.5m} 9.74u {vcm+1.5m} 9.78u {vcm+2.5m}
++ 9.785u {vcm+2.5m} 9.795u {vcm-2.5m} 9.81u {vcm-2.5m} 9.85u {vcm-1.5m} 10.15u {vcm+1.5m} 10.19u {vcm+2.5m})
+vforcen forcen 0 pwl(0 {vcm+2.5m} 9.4u {vcm+2.5m} 9.44u {vcm+1.5m} 9.74u {vcm-1.5m} 9.78u {vcm-2.5m}
++ 9.785u {vcm-2.5m} 9.795u {vcm+2.5m} 9.81u {vcm+2.5m} 9.85u {vcm+1.5m} 10.15u {vcm-1.5m} 10.19u {vcm-2.5m})
 sforcep forcep outp tripgate 0 forceswitch
 sforcen forcen outn tripgate 0 forceswitch
 vtripclk tripclk 0 pulse(0 {vdd} 9.4u 100p 100p 4.9n 10n)
 rtripclk tripclk tripclk_r 50
 sforceclk tripclk_r xip.strobeclk tripgate 0 clockswitch
-vswapgate swapgate 0 pwl(0 0 9.85u 0 9.851u 1)
+vswapgate swapgate 0 pwl(0 0 9.79u 0 9.791u 1)
 vswapforce swapforce 0 {vdd}
 rswapforce swapforce swapforce_r 20
 sforceswap swapforce_r xip.swap swapgate 0 clockswitch
@@ -50,7 +51,7 @@ sforceswap swapforce_r xip.swap swapgate 0 clockswitch
 .control
 save v(outp) v(outn) v(done) v(vdd) v(clk) v(xip.trim4) v(xip.trim3) v(xip.trim2) v(xip.trim1) v(xip.trim0)
 save v(xip.strobeclk) v(xip.comp) v(xip.swap) v(xip.xf.xcmp.on) v(xip.xf.xcmp.op)
-tran 1n 10.325u uic
+tran 1n 10.205u uic
 rusage cputime
 let vout = v(outp)-v(outn)
 let half = v(vdd)/2
@@ -135,14 +136,14 @@ let final_code = -1
 meas tran final_code find bits at=$&t2
 echo "final_code = $&final_code"
 
-* trip point: the ramp's input as each of the 90 forced strobes rises, swap then, comp 9 ns later,
+* trip point: the ramp's input as each of the 78 forced strobes rises, swap then, comp 9 ns later,
 * before the next one, and the largest step while the latch regenerates
 echo "input swap comp step" > trip.txt
 let count = 0
-while count lt 90
+while count lt 78
   let at_fire = 9.4u + count*10n + 50p
-  if count ge 45
-    let at_fire = 9.87u + (count - 45)*10n + 50p
+  if count ge 39
+    let at_fire = 9.81u + (count - 39)*10n + 50p
   end
   let at_read = at_fire + 9n
   let input = 1

@@ -135,11 +135,25 @@ step. The model bench also runs the cases too long for transistors in CI: forced
 the budget, the DAC held at either full scale, a running tone, and en pulsed low during the calibration
 (rows calibration_forced_offsets to calibration_restart_time).
 
+The row calibration_decisions counts the decisions of the transistor calibration that went against the
+comparator's own trip point. After the calibration, en falls, clk is held low, the bench forces the
+outputs through 1 Ohm onto a differential ramp from -5 mV to +5 mV (0.2 mV steps within 3 mV of zero)
+and clocks the comparator at each step, once with swap low and once with swap held high; the trip point
+of each state is the bracket between the highest comparator input decided low and the lowest decided
+high. Each of the ten decisions is judged against the trip point of its own swap state, with the held
+output reversed for the swapped search. A decision within 0.2 mV of the bracket is counted as close and
+not judged; the post step prints the close decisions, both trip points, their difference and the
+threshold that the decisions themselves fit best beside the count.
+
 Power and area
 --------------
 
-Supply power in operation is the power row of the table, held at tt only. The current with en low has
-not been simulated.
+Supply power in operation is the power row of the table, held at tt only. With en low and the clock
+running, the whole IP with its logic draws the current of the powerdown_current row (reported, no
+limit), from a transient at every corner: 300 us with the clock held after four start-up clocks, so that
+the plates that the open switches leave floating have leaked to rest, then 10 us with the clock running,
+averaged over the last 20 clocks. The 20 uA into ibias is not counted, since the bias block's clamp sinks
+it to vss.
 
 .. list-table::
    :header-rows: 1
@@ -154,21 +168,22 @@ not been simulated.
      - 41,238 um2
      - drawn, 10,310 um2 each from the drawn core's sign-off
    * - eight branches with their switches, and the padding capacitors
-     - 22,000 um2
-     - estimate, four times the device area
+     - 27,500 to 63,800 um2
+     - estimate, 5,500 um2 of devices at 5.0 to 11.6 times
    * - vref with its decoupling
-     - 11,000 um2
-     - estimate, four times the device area
+     - 13,750 to 31,900 um2
+     - estimate, 2,750 um2 of devices at 5.0 to 11.6 times
    * - bias, clock generator, comparator, strobe delay, trim DAC, input and swap gates
-     - 12,000 um2
-     - estimate, four times the device area
+     - 15,000 to 34,800 um2
+     - estimate, 3,000 um2 of devices at 5.0 to 11.6 times
    * - calibration logic
-     - 9,859 um2
-     - core area of the stock flow at 30% utilization (3,035 um2 of cells)
+     - 18,385 um2
+     - die of the stock flow (3,373 um2 of standard cells without fillers), from |run|
    * - total
-     - about 0.21 mm2
+     - 228,000 to 302,000 um2, 0.23 to 0.30 mm2
      - before top-level wiring
 
 The device areas are summed from the schematics (gate area, junction area, capacitor and resistor area).
-The drawn ota takes 11.6 times its device area and the drawn cint 5.0 times its capacitor area, so the
-factor of four for the undrawn parts is a floor rather than a bound.
+The drawn cint takes 5.0 times its capacitor area and the drawn ota 11.6 times its device area, so the
+undrawn parts are given at both ratios: the low end if they draw as densely as the capacitor array, the
+high end if they draw as loosely as the OTA with its matched rows and dummies. Neither end is a bound.

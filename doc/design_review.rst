@@ -307,16 +307,16 @@ fresh clone. The cases below continue the table.
        clocks the comparator, once in each swap state; each decision is judged against its own state's trip
        point, with 0.2 mV counted but not judged, and the fitted threshold is printed beside it
        (doc/failures/calibration_trip_reference.rst).
-     - calibration_decisions and calibration_decisions_worst_seed; tests/test_decisions.py and
+     - calibration_decisions; the 16-seed record at slow_cold; tests/test_decisions.py and
        tests/test_seed_record.py with made-to-miss traces and ramps.
    * - R34
      - The worst-seed reason claimed a cost of s runs at each corner on a record of older netlists.
      - a binding item parked under a stale record
      - The untrimmed record of seeds 1 to 8 reran at every corner on the netlists of commit 1a08d57: the worst
-       seed is 3 at tt and fast_hot, inside the locked rows' samples, and 8 at slow_cold, which the rows
-       offset_calibrated_worst_seed and calibration_decisions_worst_seed now run in CI (five runs more).
-       The pending row is gone.
-     - doc/records.rst; the two rows.
+       seed is 3 at tt and fast_hot, inside the locked rows' samples, and 8 at slow_cold. Seed 8 runs in the
+       16-seed record; a CI row through it costs five calibration runs of about 21 CPU minutes that start after
+       every locked row, beyond the sign-off's budget, and the pending row states that cost.
+     - doc/records.rst; signoff/pending.
    * - R35
      - The model's offset rows rest on OTA gains, settling errors, offsets and a trim table never compared with
        transistors.
@@ -351,3 +351,50 @@ fresh clone. The cases below continue the table.
        updated; the headroom bench starts from node sets at the clock generator's held state.
      - output_swing, calibration and logic rows; tests/test_flow_figures.py; doc/logic.rst;
        doc/failures/headroom_operating_point.rst.
+
+Review of the 60 MHz mode plan
+------------------------------
+
+The plan for the 60 MHz mode was reviewed before any of it was built. Its cases belong to the mode's steps
+and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - With the reference legs held at 20 uA while the boost sense devices carry m times more, the load drains
+       fall into triode at m = 1.75 and slow_cold, and the DC gain drops to 62.3 dB at the peak swing.
+     - blocks the mode's DC gain and THD
+     - Reference legs and their resistors scale with m; the OTA's current-carrying devices widen with m.
+     - Not built yet.
+   * - R40
+     - Part of today's settling depends on supply, not current, and gm rises only as about m^0.6, so 7.3 ns at
+       slow_cold may need m of 2.5 to 3.
+     - blocks the mode's settling; misleading power figure
+     - The bias search runs first; power has its own stated limit.
+     - Not built yet.
+   * - R41
+     - fast changed after done moves the trim's output weight against an untouched threshold offset; changed
+       mid-search, the two searches average codes of different LSBs; 90 clocks overflow a 6-bit counter.
+     - breaks the calibrated offset after a mode change
+     - fast sampled at en's rising edge and changed only through en low; a 7-bit counter.
+     - Not built yet.
+   * - R42
+     - The mode's rows at every corner with the calibration's seeds and the search in CI add at least 240 CPU
+       minutes.
+     - blocks CI
+     - The search is a recorded make target; the mode's calibration runs nominal at three corners, its seeds
+       on the model.
+     - Not built yet.
+   * - R43
+     - Switched fingers inside bias shift the mismatch draw of every later instance.
+     - stale records
+     - The mode's devices sit in cells instantiated after every existing instance, or every seeded record is
+       rerun.
+     - Not built yet.

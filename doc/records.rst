@@ -55,8 +55,10 @@ one corner at a time; the earlier table, on the netlists of commit 5fdeed2, is i
      - 1.472 mV
 
 The worst seed is 3 at tt and fast_hot, within the sign-off's own samples 1 to 3, and 8 at slow_cold, as on
-the earlier netlists. The sign-off therefore carries a calibration row of the project's own at slow_cold on
-samples 1 to 8 (offset_calibrated_worst_seed and calibration_decisions_worst_seed).
+the earlier netlists. Seed 8 at slow_cold is covered by ``make calibration-seeds`` below, not by CI: a row
+through it adds five calibration runs of about 21 CPU minutes, which signoff starts only after every locked
+row, and the sign-off would pass its 450 CPU minutes and 60 minutes (signoff/pending,
+calibration_worst_seed).
 
 Seed 7 at slow_cold first stopped 56.5 ns into the run, on a time step too small while en ramped through the
 enables of the clock generator, the bias and the strobe delay, in both the untrimmed and the calibration deck.

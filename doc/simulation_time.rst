@@ -8,7 +8,9 @@ cores with the drawn core. Three measures hold it there.
 * The filter transients (calibration, response, image, settling, startup and the drawn core's
   integrator bench) set reltol to 1e-3 and chgtol to 5e-14 in the deck, against 1e-4 and the default
   1e-14 in the configuration. Each was taken only where every figure moved by less than a tenth of its
-  margin at tt, as the tables below show. thd ran at reltol 1e-3 with the default chgtol until the check
+  margin at tt, as the tables below show. The calibration (and the untrimmed record, which shares its top)
+  returned to the default chgtol after a seed outside 1 to 8 stopped on a time step too small at 5e-14
+  (Calibration records). thd ran at reltol 1e-3 with the default chgtol until the check
   at slow_cold below moved it by more than a tenth of its margin there; it now runs at reltol 1e-4 and
   chgtol 1e-15.
 * The drawn ota is simulated from Magic's extraction with the fingers of each device merged into one
@@ -603,3 +605,40 @@ the looser setting was 0.67 dB pessimistic, more than a tenth of the margin (0.2
 reltol 1e-4 and chgtol 1e-15. The runs shared the machine with other simulations, so the user times are
 upper figures. The swing that the same deck reads on the p sides at slow_cold in the 1e-15 run was
 0.2287 V, 0.2378 V and 0.2180 V at the three OTA outputs.
+
+The calibration's trip ramps and guard
+--------------------------------------
+
+The calibration bench measures the comparator's trip point in each swap state after the calibration
+(doc/failures/calibration_trip_reference.rst) and holds the time step short around every strobe. Time points
+of one run at slow_cold, seed 1, counted from the deck's own output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 0 to 2.4 us
+     - 2.4 to 8.53 us (the searches)
+     - 8.53 to 9.3 us
+     - Trip ramps
+     - Total
+   * - commit 89c8d85: guard on the comparator clock alone, one ramp with the clock running
+     - 12,848
+     - 31,084
+     - 3,840
+     - 6,391
+     - 54,163
+   * - commit eb2e2d7: guard over the whole strobe cycle, two ramps with the clock running
+     - 12,855
+     - 36,853
+     - 3,840
+     - 12,621
+     - 66,169
+
+The run of commit eb2e2d7 took about 24 CPU minutes at slow_cold on a machine running eight simulations,
+and the runs at tt and fast_hot about 23. The kept bench holds the clock low through its ramps and wakes the
+guard at the clock edge before a strobe; its cost is that of the sign-off run below.
+
+The power-down bench simulates 302 us, and took about 7 minutes of wall time a corner on a machine with
+three other simulations running (commit 8b2d531). With the largest step raised from 10 ns to 200 ns it read
+0.0743 uA at tt against 0.0808 uA, 8% apart, and was no faster, so the deck keeps its step.

@@ -57,18 +57,22 @@ def _codes(values):
     return values.astype(int)
 
 
+def _check_steps(path, steps, what, largest_step):
+    for index, step in enumerate(steps):
+        if not 0 < step <= largest_step:
+            raise ValueError(
+                f"{path}: {what} {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
+                f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
+            )
+
+
 def read_decisions(path, largest_step=LARGEST_STEP_S):
     """Decisions written by the calibration bench: time, swap, trial code, comp, held output (V) and
     the largest time step over the start of the decision, which must resolve the latch."""
     table = _table(path, DECISION_COLUMNS)
     if np.any(np.diff(table["time"]) <= 0):
         raise ValueError(f"{path}: decision times do not increase, so a strobe was read twice")
-    for index, step in enumerate(table["step"]):
-        if not 0 < step <= largest_step:
-            raise ValueError(
-                f"{path}: decision {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
-                f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
-            )
+    _check_steps(path, table["step"], "decision", largest_step)
     table["swap"] = _flags(table["swap"], "swap")
     table["comp"] = _flags(table["comp"], "comp")
     table["code"] = _codes(table["code"])
@@ -90,12 +94,7 @@ def read_trip(path, largest_step=LARGEST_STEP_S):
     """Comparator decisions on the bench's ramps after the calibration: the held output, swap, comp and
     the largest time step while the latch regenerated, which must resolve it as for the decisions."""
     table = _table(path, TRIP_COLUMNS)
-    for index, step in enumerate(table["step"]):
-        if not 0 < step <= largest_step:
-            raise ValueError(
-                f"{path}: ramp strobe {index + 1} was simulated with steps of up to {step * 1e12:.0f} ps, "
-                f"more than {largest_step * 1e12:.0f} ps or none, so its latch was not resolved"
-            )
+    _check_steps(path, table["step"], "ramp strobe", largest_step)
     table["swap"] = _flags(table["swap"], "swap")
     table["comp"] = _flags(table["comp"], "comp")
     return table

@@ -128,7 +128,7 @@ extract` and the merge of its fingers, all under `build/`) and then `signoff run
 command that CI (`.ci/run`) calls. One bench at one corner runs with
 `signoff sim signoff/dacsmoothingfilter.toml BENCH --corner tt`.
 
-Records outside CI are make targets: `make calibration-seeds` (transistor calibration on seeds 1 to 8 at
+Records outside CI are make targets: `make calibration-seeds` (transistor calibration on seeds 1 to 16 at
 slow_cold), `make calibration-untrimmed` (the untrimmed offset of the whole IP on seeds 1 to 8 at every corner,
 through records/records.toml), `make calibration-worst CORNER=tt SEED=3` (the transistor calibration through
 a chosen seed), `make calibration-dac-full` (the DAC held at plus full scale at fast_hot) and `make crossings`.

@@ -12,6 +12,10 @@ xh clk ibias outp outn vdd 0 harness
 xf inp inn outp outn clk en ibias vdd 0 0 0 0 0 vdd 0 vdd 0 comp vdd 0 filter
 
 .include $ROOT/benches/filter_tolerance.spice
+* the default chgtol of 1e-14 over the file's 5e-14: at 5e-14 the run at slow_cold stopped on a time
+* step too small at 1.151 us once the clock generator lost its early-complement capacitors (sign-off run
+* of commit 22fa910), as the calibration did on one seed
+.options chgtol=1e-14
 
 .control
 save v(outp) v(outn) v(vdd) i(vdd)

@@ -143,14 +143,17 @@ of each state is the bracket between the highest comparator input decided low an
 high. Each of the ten decisions is judged against the trip point of its own swap state, with the held
 output reversed for the swapped search. A decision within 0.2 mV of the bracket is counted as close and
 not judged; the post step prints the close decisions, both trip points, their difference and the
-threshold that the decisions themselves fit best beside the count.
+threshold that the decisions themselves fit best beside the count. The table's figure for this row comes from
+|run|, which still judged the decisions against that fitted threshold; the sign-off run of commit 22fa910
+counted no decision against the trip points on seeds 1 to 3 at any corner.
 
 Power and area
 --------------
 
 Supply power in operation is the power row of the table, held at tt only. With en low and the clock
-running, the whole IP with its logic draws the current of the powerdown_current row (reported, no
-limit), from a transient at every corner: 300 us with the clock held after four start-up clocks, so that
+running, the whole IP with its logic draws 0.0743 uA at tt, 0.0234 uA at slow_cold and 3.86 uA at
+fast_hot (powerdown_current, reported, no limit, in the sign-off run of commit 22fa910, which ended SIGNOFF
+FAIL on two other rows; see the README), from a transient at every corner: 300 us with the clock held after four start-up clocks, so that
 the plates that the open switches leave floating have leaked to rest, then 10 us with the clock running,
 averaged over the last 20 clocks. The 20 uA into ibias is not counted, since the bias block's clamp sinks
 it to vss.
@@ -178,7 +181,8 @@ it to vss.
      - estimate, 3,000 um2 of devices at 5.0 to 11.6 times
    * - calibration logic
      - 18,385 um2
-     - die of the stock flow (3,373 um2 of standard cells without fillers), from |run|
+     - die of the stock flow (3,373 um2 of standard cells without fillers), as the flow printed them in the
+       sign-off run of commit 22fa910
    * - total
      - 228,000 to 302,000 um2, 0.23 to 0.30 mm2
      - before top-level wiring

@@ -314,7 +314,7 @@ fresh clone. The cases below continue the table.
      - a binding item parked under a stale record
      - The untrimmed record of seeds 1 to 8 reran at every corner on the netlists of commit 1a08d57: the worst
        seed is 3 at tt and fast_hot, inside the locked rows' samples, and 8 at slow_cold. Seed 8 runs in the
-       16-seed record; a CI row through it costs five calibration runs of about 21 CPU minutes that start after
+       16-seed record; a CI row through it costs five calibration runs of about 27 CPU minutes that start after
        every locked row, beyond the sign-off's budget, and the pending row states that cost.
      - doc/records.rst; signoff/pending.
    * - R35
@@ -349,8 +349,35 @@ fresh clone. The cases below continue the table.
        prints each corner's setup and hold slack, requires both, and checks the parasitics file; a power-down
        transient (powerdown_current at every corner, reported); comments of tg_top, cint and the clock lines
        updated; the headroom bench starts from node sets at the clock generator's held state.
-     - output_swing, calibration and logic rows; tests/test_flow_figures.py; doc/logic.rst;
-       doc/failures/headroom_operating_point.rst.
+     - output_swing (missed at fast_hot, 0.25402 V on INT2's n side, in the sign-off run of commit 22fa910;
+       listed, doc/failures/output_swing_both_sides.rst), calibration and logic rows; powerdown_current;
+       tests/test_flow_figures.py; doc/logic.rst; doc/failures/headroom_operating_point.rst.
+   * - R44
+     - One calibration at slow_cold on a seed outside 1 to 8 stopped with "timestep too small", so none of its
+       rows had a value.
+     - a seed on which the sign-off cannot run
+     - Seeds 1 to 16 at slow_cold were run (make calibration-seeds). Seed 14 stopped at a start-up clock edge
+       at the deck's chgtol of 5e-14 and ran through at the default 1e-14, which the calibration now keeps;
+       seed 12 stopped on the falling edge of en, which now has the breakpoint guard of the rising edge. The
+       image run at slow_cold stopped the same way in the sign-off run of commit 22fa910 and ran through at
+       the default chgtol, which its deck now keeps.
+       Every decision is stepped at 50 ps or less, by a guard that follows the strobe itself, checked by
+       the post step.
+     - doc/records.rst (seeds 1 to 16); the mends checked on the stopped seeds only as far as the stop, and
+       the 16 seeds not run again on the mended bench.
+   * - R45
+     - Another calibration at slow_cold made one decision that no single comparator threshold explains and
+       ended 1.3 LSB from its null.
+     - degrades offset_calibrated
+     - Traced to the swap gates: the comparator's trip point differs between the two swap states by up to
+       2.4 mV at slow_cold (0.2 mV at tt and fast_hot), the kick of its input pair through the pair of gates
+       in use, so the swapped search sees another threshold. Every decision of seeds 1 to 16 follows its own
+       state's trip point. The difference enters the calibrated offset as at most half of it; the largest
+       offset of the 14 seeds that ran through is 1.085 mV, against 3 mV. The circuit mends that Comparator
+       kick through the swap gates names (a capacitor behind the gates, or deciding on held capacitors) load
+       the output, whose settling at slow_cold has 0.34 ns of margin, and were not built.
+     - calibration_decisions with a trip point in each state; doc/records.rst;
+       doc/failures/calibration_trip_reference.rst.
 
 Review of the 60 MHz mode plan
 ------------------------------

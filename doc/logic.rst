@@ -259,7 +259,8 @@ parasitics.
      - fast corner, code_first[0] through its enable mux
    * - cells
      - 233
-     - 29 flip-flops, 3373 um2 of standard cells on an 18385 um2 die
+     - 29 flip-flops, 3373 um2 of standard cells on an 18385 um2 die (the flow's cell_area_um2 and
+       die_area_um2 in the sign-off run of commit 22fa910)
 
 The logic bench took 2.7 s of CPU time and the flow 112 s of CPU time (107 s wall), each on one thread.
 

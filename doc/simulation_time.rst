@@ -640,5 +640,26 @@ and the runs at tt and fast_hot about 23. The kept bench holds the clock low thr
 guard at the clock edge before a strobe; its cost is that of the sign-off run below.
 
 The power-down bench simulates 302 us, and took about 7 minutes of wall time a corner on a machine with
-three other simulations running (commit 8b2d531). With the largest step raised from 10 ns to 200 ns it read
-0.0743 uA at tt against 0.0808 uA, 8% apart, and was no faster, so the deck keeps its step.
+three other simulations running (commit 8b2d531, before the clock generator lost its early-complement
+capacitors). With the largest step raised from 10 ns to 200 ns it read 0.0743079 uA at tt, against
+0.0743081 uA in the sign-off run below at 10 ns, on the same netlists; its time was taken on a loaded
+machine and not compared, so the deck keeps its step.
+
+The sign-off run of commit 22fa910
+----------------------------------
+
+``.ci/run`` on a fresh clone of commit 22fa910, with an empty HOME and nothing else running, took 31893 CPU
+seconds of user time and 72 minutes 29 s of wall time, and ended SIGNOFF FAIL on the filter's configuration
+(output_swing missed, and the image run at slow_cold stopped), so the drawn core's configuration did not
+run: 533 CPU minutes and 72.5 minutes against the 450 and 60 that the architecture holds. Measured from each
+deck being written to its last output: calibration 14467 s for its 9 runs (25.7 to 27.8 minutes each), thd
+4229 s, response 1851 s, powerdown 1410 s, settling 1218 s, clkgen 942 s, startup 787 s, headroom 719 s,
+comparator 699 s for 39 runs, image 520 s, stability 402 s, strobe 211 s, trim 60 s and noise 36 s; the
+three planted faults took 518 s of the run's wall time. The calibration runs cost nearly twice the 115 to 141
+CPU minutes of the earlier runs: the default chgtol (29% more time points in start-up on the deck cut at 0.34 us), the
+trip ramps and the guard. The overrun is listed in signoff/pending.
+
+After that run the image deck took the default chgtol of 1e-14 over the 5e-14 of the shared tolerance file,
+as the calibration had: ``signoff sim signoff/dacsmoothingfilter.toml image --corner slow_cold`` then ran
+through (61.54 dB, against 61.6 dB in the run of commit fb0e6e2 at 5e-14). Its other corners were not rerun,
+and the other decks that keep 5e-14 (response, settling, startup) ran through at every corner in that run.

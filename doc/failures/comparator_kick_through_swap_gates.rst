@@ -53,3 +53,15 @@ comparator inputs by a capacitor on each input behind the swap gates, or by open
 before the comparator fires and deciding on capacitors that hold the output, or reduced by wider
 swap gates. Each adds load to the output or the clock lines, so the settling and stability rows
 must be run again with it.
+
+Measured as two trip points
+---------------------------
+
+The calibration bench now measures the comparator's trip point in each swap state after the calibration
+(Calibration decisions against the comparator's trip point). On seeds 1 to 16 at slow_cold (commit 42650f8,
+Calibration records) the two states' trip points differ by up to 2.4 mV, and every decision follows its own
+state's trip point; at tt and fast_hot, seeds 1 and 2, they differ by 0.2 mV at most. The effect is real
+and is this kick: the swapped search decides against another threshold, and the average of the two
+searches cancels the comparator's offset only to half the difference. It is not mended in the circuit,
+since each fix above loads the output, whose settling row has the least margin at slow_cold; the largest
+calibrated offset of those seeds is 1.085 mV against the specification's 3 mV.

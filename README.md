@@ -27,12 +27,20 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-Every figure below comes from `signoff run` at commit fb0e6e2, run by `.ci/run` on a fresh clone with an empty
-HOME: SIGNOFF PASS for the filter (49 of 49 rows, 3 of 3 planted faults caught) and for the drawn core. Each
-figure is the worst at its corner. The ota and the cint are simulated from their drawn layout (Magic's capacitance
-extraction, with the fingers of each device merged); every other cell from its schematic with estimated junction
-and wire loads, and every clock phase carries an estimated line of 155 fF (110 fF for the early phases). The full
-table, with every row, is in the datasheet (doc/datasheet.rst).
+The last sign-off run, `.ci/run` on a fresh clone of commit 22fa910 with an empty HOME, ended **SIGNOFF FAIL**
+for the filter: 48 of its 50 rows and all 3 planted faults passed, output_swing missed (0.25402 V at fast_hot
+against 0.25 V, INT2's n side, now that every side is read at the THD deck's converged settings) and the image
+run at slow_cold stopped on a time step too small. The drawn core's configuration did not run, since make stops
+at the first configuration that fails. Both misses are open: output_swing is listed in `signoff/pending`, and the
+image deck now keeps the default chgtol (doc/simulation_time.rst). The run took 72 minutes 29 s and 533 CPU
+minutes, over the 60 and 450 that the architecture holds, which is listed as well.
+
+Figures of that run for the rows that this step changed: clock gaps 0.2432 to 0.6491 ns and leads 0.2515 to
+0.3540 ns (nominal and seeds 1 to 3 at every corner), THD -70.96, -62.63 and -73.08 dB at tt, slow_cold and
+fast_hot, calibrated offset 0.050 to 0.628 mV, no decision against its trip point on seeds 1 to 3 at any corner,
+the strobe's decisions all right, and the power-down current 0.0743 uA at tt, 0.0234 uA at slow_cold and
+3.86 uA at fast_hot (powerdown_current, reported). The table below is from the last passing run, `signoff run`
+at commit fb0e6e2, on the circuit before the clock generator lost its early-complement capacitors.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -62,7 +70,7 @@ table, with every row, is in the datasheet (doc/datasheet.rst).
 | trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
 | trim steps, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 1.18 | 1.19 | 1.18 | trim |
 | output offset after calibration, transistors, seeds 1 to 3 | at most 3 mV | 0.27 mV | 0.62 mV | 0.25 mV | calibration |
-| decisions against the held output, seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
+| decisions against the held output and a fitted threshold (that run's measure), seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
 | untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 0.38 to 1.78 mV | 0.03 to 1.60 mV | 0.78 to 2.00 mV | calibration |
 | calibration done after enable | at most 10 us | 8.53 us | 8.53 us | 8.53 us | calibration |
 | output offset after calibration, model, nominal and seeds 1 to 8 | at most 3 mV | 1.04 mV | 0.61 mV | 1.38 mV | model |
@@ -78,15 +86,23 @@ same number, not the same draws (doc/model.rst).
 
 The output swing row is met since the top-plate gates were balanced: the pmos of tg_top was cut from 56 um to
 16 um so that its overlap charge cancels the nmos's (doc/failures/output_swing_kick.rst, two recorded attempts).
-THD lost about 1 dB of margin with it and stays met.
-The figures above were taken with a 0.68 pF capacitor on each early complement, which held the clock generator's
-load. The capacitors are gone since the clock generator was sized for the gates that it drives, and its benches
-load every line with those gates (Clock generator on the filter's own gates). The drawn core,
-signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS in the
-same clone: DRC clean, LVS matched, the extracted integrator settling in 10.66 ns at slow_cold and 85 C and the
-planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
+The clock generator drives the filter's own gates with no dummy load: its early complements' drivers are sized
+for their gates and lines, and the clkgen and strobe benches load every line with the kit switch devices that it
+drives (doc/failures/clkgen_real_loads.rst). THD is simulated at reltol 1e-4 and chgtol 1e-15, which converge it
+at slow_cold (doc/simulation_time.rst). The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS
+in the same clone: DRC clean, LVS matched, the extracted integrator settling within its limit at slow_cold and
+85 C and the planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
 
-The whole `.ci/run` took 17213 CPU seconds of user time and 45 minutes 35 s of wall time on 8 cores with nothing
+The decisions row counts the calibration decisions that went against the comparator's own trip point. After
+the calibration the bench lets en fall, holds clk low, forces the outputs through 1 Ohm onto a differential ramp
+from -5 mV to +5 mV (0.2 mV steps within 3 mV of zero) and clocks the comparator at every step, once with swap
+low and once with swap held high. Each decision is judged against the trip point of its own swap state, with
+the held output reversed in the swapped search; a decision within 0.2 mV of the trip point is counted as close
+and not judged. The threshold that the decisions themselves fit best is printed beside it for comparison. The
+two states' trip points differ by up to 2.4 mV at slow_cold, the kick of the comparator's input pair through
+the swap gates in use (doc/failures/comparator_kick_through_swap_gates.rst).
+
+That passing run of `.ci/run` (commit fb0e6e2) took 17213 CPU seconds of user time and 45 minutes 35 s of wall time on 8 cores with nothing
 else running (287 CPU minutes), against 350 and 50.
 
 The calibration logic's rows, from the same run:
@@ -99,11 +115,12 @@ The calibration logic's rows, from the same run:
 | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 3.92 ns | flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.095 ns | flow |
 
-The transistor calibration through the worst of seeds 1 to 8 at every corner, seeds 1 to 8 at slow_cold and the
-calibration with the DAC held at full scale at fast_hot are in doc/records.rst, and the block benches at the
-crossings of the specification's ranges in doc/crossings.rst. Those records name the commits they ran on, all
-before the balanced top-plate gates, and were not repeated on this circuit. The calibration row through the
-worst seed stays in `signoff/pending` with its reason.
+The untrimmed offset of seeds 1 to 8 at every corner, the transistor calibration on seeds 1 to 16 at
+slow_cold, the calibration through each corner's worst seed and the calibration with the DAC held at full scale
+at fast_hot are in doc/records.rst, and the block benches at the crossings of the specification's ranges in
+doc/crossings.rst, each table with the commit that it ran on. The worst seed by untrimmed offset is 3 at tt and
+fast_hot, inside the sign-off's samples, and 8 at slow_cold; a sign-off row through seed 8 would take the
+sign-off past its budget, and stays in `signoff/pending` with its cost.
 
 ![ota layout](doc/layout/ota.png) ![cint layout](doc/layout/cint.png)
 

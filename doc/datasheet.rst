@@ -83,6 +83,11 @@ ota and cint are simulated from their extracted layout and the other cells from 
 the sign-off labels schematic. Rows named model come from the real-number model with parameters from block
 simulations of the same run. Rows marked stretch are reported without a limit.
 
+The table and the plots were made from |run|, on the circuit before the clock generator lost its
+early-complement capacitors and before THD ran at its converged settings. The sign-off run of commit 22fa910,
+on today's circuit, ended SIGNOFF FAIL (output_swing 0.25402 V at fast_hot, and the image run at slow_cold
+stopped); its figures for the changed rows are in the README, and the table was not generated from it.
+
 .. include:: datasheet_table.rst
 
 The noise figure is an estimate from ``.noise`` in each phase plus kT/C, since ngspice has no periodic
@@ -153,7 +158,8 @@ Power and area
 Supply power in operation is the power row of the table, held at tt only. With en low and the clock
 running, the whole IP with its logic draws 0.0743 uA at tt, 0.0234 uA at slow_cold and 3.86 uA at
 fast_hot (powerdown_current, reported, no limit, in the sign-off run of commit 22fa910, which ended SIGNOFF
-FAIL on two other rows; see the README), from a transient at every corner: 300 us with the clock held after four start-up clocks, so that
+FAIL on two other rows; see the README), from a transistor transient at every corner, the ota and cint
+extracted and the other cells from their schematics: 300 us with the clock held after four start-up clocks, so that
 the plates that the open switches leave floating have leaked to rest, then 10 us with the clock running,
 averaged over the last 20 clocks. The 20 uA into ibias is not counted, since the bias block's clamp sinks
 it to vss.

@@ -16,7 +16,7 @@ TRIP_COLUMNS = ("input", "swap", "comp", "step")
 # the output still moves by a few tens of microvolts (0.1 mV); and the trip point is measured from a
 # stiff source, while the kick into the filter's output moved it by up to 0.11 mV on the two seeds
 # tried with a 1 kOhm source (0.1 mV)
-READ_ALLOWANCE_V = 0.2e-3
+CLOSE_ALLOWANCE_V = 0.2e-3
 
 
 def _table(path, columns):
@@ -141,7 +141,7 @@ def trip_point(inputs, comp):
     return min(highest_low, lowest_high), max(highest_low, lowest_high)
 
 
-def judge(held, comp, swap, trips, allowance=READ_ALLOWANCE_V):
+def judge(held, comp, swap, trips, allowance=CLOSE_ALLOWANCE_V):
     """Decisions against trip points measured apart from them, one bracket for each swap state.
 
     An input above its state's trip bracket by more than the allowance must give comp 1, and one

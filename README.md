@@ -35,7 +35,12 @@ at the first configuration that fails. Both misses are open: output_swing is lis
 image deck now keeps the default chgtol (doc/simulation_time.rst). The run took 72 minutes 29 s and 533 CPU
 minutes, over the 60 and 450 that the architecture holds, which is listed as well.
 
-Figures of that run for the rows that this step changed: clock gaps 0.2432 to 0.6491 ns and leads 0.2515 to
+In both runs every transistor figure is the worst at its corner, with the ota and the cint simulated from
+their drawn layout (Magic's capacitance extraction, with the fingers of each device merged) and every other
+cell from its schematic with estimated junction and wire loads; rows named model come from the real-number
+model with parameters from block simulations of the same run.
+
+Figures of that run (transistors, as above) for the rows that this step changed: clock gaps 0.2432 to 0.6491 ns and leads 0.2515 to
 0.3540 ns (nominal and seeds 1 to 3 at every corner), THD -70.96, -62.63 and -73.08 dB at tt, slow_cold and
 fast_hot, calibrated offset 0.050 to 0.628 mV, no decision against its trip point on seeds 1 to 3 at any corner,
 the strobe's decisions all right, and the power-down current 0.0743 uA at tt, 0.0234 uA at slow_cold and

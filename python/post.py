@@ -75,11 +75,17 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+# the top-plate switch's glitch is under way within the step in which the early phase reaches 90% of
+# its fall, so each window ends this long before that crossing
+EDGE_GUARD = 0.5e-9
+
+
 def integration_windows(time, phase, early, supply):
-    """Start of each integration phase (50% rising) and the moment its early phase starts to open
-    the virtual ground (90% falling), so that the switch glitch stays out of the final value."""
+    """Start of each integration phase (50% rising) and a moment before its early phase starts to
+    open the virtual ground (EDGE_GUARD before its 90% fall), so that the switch glitch stays out of
+    the final value."""
     high = float(np.median(supply))
-    ends = crossings(time, early, 0.9 * high, False)
+    ends = crossings(time, early, 0.9 * high, False) - EDGE_GUARD
     windows = []
     for start in crossings(time, phase, high / 2, True):
         later = ends[ends > start]
@@ -96,20 +102,25 @@ def held_windows(time, phase, early, supply, count):
     return held
 
 
+# the settling deck's runs: the step from minus to plus full scale, then the steps from mid-scale
+SETTLING_RUNS = (("settling.txt", ""), ("settling_rise.txt", "rise_"), ("settling_fall.txt", "fall_"))
+
+
 def settle():
-    time, (v1, v2, v3, ph1, ph2, ph1e, ph2e, supply) = load("settling.txt", 8)
-    # the bench holds the first ph2 after the step for INT1, a ph1 for INT2 and a later ph2 for INT3
-    held_ph2 = held_windows(time, ph2, ph2e, supply, 2)
-    held_ph1 = held_windows(time, ph1, ph1e, supply, 1)
-    for name, vout, (start, end) in (("int1", v1, held_ph2[0]), ("int2", v2, held_ph1[0]), ("int3", v3, held_ph2[1])):
-        step = settling.final_value(time, vout, end) - np.interp(start, time, vout)
-        try:
-            result = settling.settle_time(time, vout, start, end)
-        except ValueError as error:
-            raise SystemExit(f"post: {name}: {error}") from None
-        print(f"step_{name}_v = {step:.4g}")
-        print(f"hold_{name}_ns = {(end - start) * 1e9:.4g}")
-        print(f"settle_ns = {result * 1e9:.4g}")
+    for file, label in SETTLING_RUNS:
+        time, (v1, v2, v3, ph1, ph2, ph1e, ph2e, supply) = load(file, 8)
+        # each run holds the first ph2 after the step for INT1, a ph1 for INT2 and a later ph2 for INT3
+        held_ph2 = held_windows(time, ph2, ph2e, supply, 2)
+        held_ph1 = held_windows(time, ph1, ph1e, supply, 1)
+        for name, vout, (start, end) in (("int1", v1, held_ph2[0]), ("int2", v2, held_ph1[0]), ("int3", v3, held_ph2[1])):
+            step = settling.final_value(time, vout, end) - np.interp(start, time, vout)
+            try:
+                result = settling.settle_time(time, vout, start, end)
+            except ValueError as error:
+                raise SystemExit(f"post: {file}: {name}: {error}") from None
+            print(f"step_{label}{name}_v = {step:.4g}")
+            print(f"hold_{label}{name}_ns = {(end - start) * 1e9:.4g}")
+            print(f"settle_ns = {result * 1e9:.4g}")
 
 
 def startup():

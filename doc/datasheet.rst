@@ -171,29 +171,30 @@ it to vss.
      - Area
      - Source
    * - three ota
-     - 112,246 um2
-     - drawn, 37,415 um2 each from the drawn core's sign-off
+     - 123,111 um2
+     - drawn, 41,037 um2 each, as signoff's DRC of the drawn core printed it
    * - four cint (C01, C02 as two, C03)
      - 41,238 um2
      - drawn, 10,310 um2 each from the drawn core's sign-off
    * - eight branches with their switches, and the padding capacitors
-     - 27,500 to 63,800 um2
-     - estimate, 5,500 um2 of devices at 5.0 to 11.6 times
+     - 27,500 to 69,300 um2
+     - estimate, 5,500 um2 of devices at 5.0 to 12.6 times
    * - vref with its decoupling
-     - 13,750 to 31,900 um2
-     - estimate, 2,750 um2 of devices at 5.0 to 11.6 times
+     - 13,750 to 34,650 um2
+     - estimate, 2,750 um2 of devices at 5.0 to 12.6 times
    * - bias, clock generator, comparator, strobe delay, trim DAC, input and swap gates
-     - 15,000 to 34,800 um2
-     - estimate, 3,000 um2 of devices at 5.0 to 11.6 times
+     - 15,000 to 37,800 um2
+     - estimate, 3,000 um2 of devices at 5.0 to 12.6 times
    * - calibration logic
      - 18,385 um2
      - die of the stock flow (3,373 um2 of standard cells without fillers), as the flow printed them in the
        sign-off run of commit 22fa910
    * - total
-     - 228,000 to 302,000 um2, 0.23 to 0.30 mm2
+     - 239,000 to 324,000 um2, 0.24 to 0.32 mm2
      - before top-level wiring
 
 The device areas are summed from the schematics (gate area, junction area, capacitor and resistor area).
-The drawn cint takes 5.0 times its capacitor area and the drawn ota 11.6 times its device area, so the
+The drawn cint takes 5.0 times its capacitor area and the drawn ota 12.6 times its device area (41,037 um2
+over 3,267 um2), so the
 undrawn parts are given at both ratios: the low end if they draw as densely as the capacitor array, the
 high end if they draw as loosely as the OTA with its matched rows and dummies. Neither end is a bound.

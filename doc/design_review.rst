@@ -378,6 +378,12 @@ fresh clone. The cases below continue the table.
        the output, whose settling at slow_cold has 0.34 ns of margin, and were not built.
      - calibration_decisions with a trip point in each state; doc/records.rst;
        doc/failures/calibration_trip_reference.rst.
+   * - R46
+     - A DAC step from mid-scale left INT2 13.43 ns at slow_cold and -20 C: the CMFB units' minimum gates
+       barely conduct at mid-supply.
+     - blocks settling
+     - Those gates 0.2 um long, 4 um NMOS, 8 um PMOS.
+     - settling, three steps (Settling from mid-scale)
 
 Review of the 60 MHz mode plan
 ------------------------------

@@ -250,12 +250,12 @@ NMOS_ROWS = [
     # name, drain, gate, source, total width, length, fingers
     (("srapt", "csapt", "ph1", "vbn", 1, 0.13, 1), ("srant", "csant", "ph1", "vbn", 1, 0.13, 1)),
     (("stapt", "csapt", "ph2", "cmfb", 1, 0.13, 1), ("stant", "csant", "ph2", "cmfb", 1, 0.13, 1)),
-    (("srapn", "csapb", "ph1", "vcmo", 1, 0.13, 1), ("srann", "csanb", "ph1", "vcmo", 1, 0.13, 1)),
-    (("stapn", "csapb", "ph2", "outp", 1, 0.13, 1), ("stann", "csanb", "ph2", "outn", 1, 0.13, 1)),
+    (("srapn", "csapb", "ph1", "vcmo", 4, 0.2, 1), ("srann", "csanb", "ph1", "vcmo", 4, 0.2, 1)),
+    (("stapn", "csapb", "ph2", "outp", 4, 0.2, 1), ("stann", "csanb", "ph2", "outn", 4, 0.2, 1)),
     (("srbpt", "csbpt", "ph2", "vbn", 1, 0.13, 1), ("srbnt", "csbnt", "ph2", "vbn", 1, 0.13, 1)),
     (("stbpt", "csbpt", "ph1", "cmfb", 1, 0.13, 1), ("stbnt", "csbnt", "ph1", "cmfb", 1, 0.13, 1)),
-    (("srbpn", "csbpb", "ph2", "vcmo", 1, 0.13, 1), ("srbnn", "csbnb", "ph2", "vcmo", 1, 0.13, 1)),
-    (("stbpn", "csbpb", "ph1", "outp", 1, 0.13, 1), ("stbnn", "csbnb", "ph1", "outn", 1, 0.13, 1)),
+    (("srbpn", "csbpb", "ph2", "vcmo", 4, 0.2, 1), ("srbnn", "csbnb", "ph2", "vcmo", 4, 0.2, 1)),
+    (("stbpn", "csbpb", "ph1", "outp", 4, 0.2, 1), ("stbnn", "csbnb", "ph1", "outn", 4, 0.2, 1)),
     (sinks(8, "trimp vss trimn"), sinks(8, "trimn vss trimp")),
     (sinks(8, "trimp vss trimn"), sinks(9, "trimn vss trimp")),
     (("mn3", "outp", "gp", "trimp", 128, 0.3, 16), ("mn4", "outn", "gn", "trimn", 128, 0.3, 16)),
@@ -273,10 +273,10 @@ PMOS_ROWS = [
     (("mp5", "outp", "hp", "pp", 160, 0.3, 16), ("mp6", "outn", "hn", "pn", 160, 0.3, 16)),
     (loads(16, "pp vdd pn"), loads(15, "pn vdd pp")),
     (("mp0", "tail", "vbp", "vdd", 280, 0.5, 70), ("mp0", "tail", "vbp", "vdd", 280, 0.5, 70)),
-    (("srapp", "csapb", "ph1b", "vcmo", 2, 0.13, 1), ("sranp", "csanb", "ph1b", "vcmo", 2, 0.13, 1)),
-    (("stapp", "csapb", "ph2b", "outp", 2, 0.13, 1), ("stanp", "csanb", "ph2b", "outn", 2, 0.13, 1)),
-    (("srbpp", "csbpb", "ph2b", "vcmo", 2, 0.13, 1), ("srbnp", "csbnb", "ph2b", "vcmo", 2, 0.13, 1)),
-    (("stbpp", "csbpb", "ph1b", "outp", 2, 0.13, 1), ("stbnp", "csbnb", "ph1b", "outn", 2, 0.13, 1)),
+    (("srapp", "csapb", "ph1b", "vcmo", 8, 0.2, 2), ("sranp", "csanb", "ph1b", "vcmo", 8, 0.2, 2)),
+    (("stapp", "csapb", "ph2b", "outp", 8, 0.2, 2), ("stanp", "csanb", "ph2b", "outn", 8, 0.2, 2)),
+    (("srbpp", "csbpb", "ph2b", "vcmo", 8, 0.2, 2), ("srbnp", "csbnb", "ph2b", "vcmo", 8, 0.2, 2)),
+    (("stbpp", "csbpb", "ph1b", "outp", 8, 0.2, 2), ("stbnp", "csbnb", "ph1b", "outn", 8, 0.2, 2)),
 ]
 # top plate, bottom plate, side
 OTA_CAPS = [

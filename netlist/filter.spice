@@ -63,13 +63,13 @@ cwxn xinn vss 10f
 cwcp cinp vss 5f
 cwcn cinn vss 5f
 
-* clock lines. the blocks of the core cover about 0.16 mm2 (three ota of 37415 um2, four cint of
-* 10310 um2, eight branches of about 800 um2), about 480 um a side at 70% fill. each line runs the
-* length of the core and taps every ota (100 um) and branch (30 um) that it reaches, 1.02 mm for the
-* late phases and 0.72 mm for the early ones, which reach no ota. a 0.5 um metal3 line with
+* clock lines. the blocks of the core cover about 0.17 mm2 (three ota of 41037 um2, four cint of
+* 10310 um2, eight branches of about 800 um2), about 494 um a side at 70% fill. each line runs the
+* length of the core and taps every ota (100 um) and branch (30 um) that it reaches, 1.03 mm for the
+* late phases and 0.73 mm for the early ones, which reach no ota. a 0.5 um metal3 line with
 * neighbours 1 um away on both sides takes 0.148 fF/um from the nominal coefficients of the kit's
 * magic extraction rules (12.0 aF/um2 of area, 31.4 aF/um of fringe an edge, 37.7 aF/um of sidewall
-* over the spacing less 0.045 um), with the neighbours taken as ground. that is 151 fF and 107 fF,
+* over the spacing less 0.045 um), with the neighbours taken as ground. that is 153 fF and 109 fF,
 * rounded up to 155 fF and 110 fF. the clock trunks inside the ota come with its extraction.
 cwph1 ph1 vss 155f
 cwph1b ph1b vss 155f

@@ -173,7 +173,14 @@ The nominal circuit has no offset (untrimmed 0.008 mV), so it ends half an LSB a
 0.73 mV. Every DAC, tone and restart case ended at the nominal run's own code and offset, since the input
 is isolated during the search. The second calibration after the en pulse took 8.51 us.
 
-.. list-table:: Parameters of the nominal runs of the same command
+The parameters below are from ``signoff sim signoff/dacsmoothingfilter.toml model --samples 0`` at commit
+926f0d4, whose common-mode feedback has the wider gates on its sense units' driven plates (Settling from
+mid-scale). That run gave model offsets of 0.657, 0.592 and 0.729 mV, forced offsets of 0.463 to 1.015 mV
+and attenuation differences of 0.126, 0.126 and 0.138 dB at tt, slow_cold and fast_hot. Against the run
+of commit 76c98fe, settle1, settle2 and settle3 fell at slow_cold from 1.0e-3, 1.8e-3 and 6.1e-4 to the
+figures below, since the units no longer charge through their gates for most of the phase.
+
+.. list-table:: Parameters of the nominal runs at commit 926f0d4
    :header-rows: 1
 
    * - Corner
@@ -187,30 +194,30 @@ is isolated during the search. The second calibration after the en pulse took 8.
      - trim31
    * - tt
      - 6136, 6147, 5666
-     - 7.0e-6
-     - 4.8e-5
-     - 4.0e-5
-     - 1.159 ns
-     - 0.1507
-     - 1.187 ns
+     - 4.2e-7
+     - 3.1e-5
+     - 1.9e-5
+     - 1.418 ns
+     - 0.1463
+     - 1.203 ns
      - 20.69 mV
    * - slow_cold
      - 4672, 4673, 4347
-     - 1.0e-3
-     - 1.8e-3
-     - 6.1e-4
-     - 1.229 ns
-     - 0.1270
-     - 1.375 ns
+     - 5.3e-6
+     - 1.5e-4
+     - -8.9e-6
+     - 1.384 ns
+     - 0.1199
+     - 1.431 ns
      - 18.63 mV
    * - fast_hot
-     - 7073, 7155, 6543
-     - 5.6e-6
-     - 3.5e-5
-     - 3.5e-5
-     - 1.152 ns
-     - 0.1546
-     - 1.190 ns
+     - 7060, 7149, 6535
+     - 1.3e-6
+     - 2.9e-5
+     - 4.7e-5
+     - 1.462 ns
+     - 0.1528
+     - 1.199 ns
      - 22.99 mV
 
 A seeded run took 55 to 85 CPU seconds with several runs sharing the machine: settling 30 to 40 s,

@@ -26,7 +26,9 @@ Ports
      - Function
    * - inp, inn
      - in
-     - differential DAC signal, common mode VDD/2 within 30 mV, through 1 kOhm a side
+     - differential DAC signal, common mode VDD/2 within 30 mV, through 1 kOhm a side. The codes change just
+       after a rising edge of clk, as in the benches (0.3 ns after it). The input is sampled as ph1 ends, just
+       after the falling edge of clk; codes that change near that edge fail the THD row at slow_cold.
    * - outp, outn
      - out
      - differential output, 0.8 Vpp at full scale, common mode VDD/2
@@ -61,7 +63,9 @@ Operating conditions
    * - Clock
      - 40 MHz, duty 49.5% to 50.5%
    * - DAC update
-     - every fourth clock (10 MS/s)
+     - every fourth clock (10 MS/s), the codes changing just after a rising edge of clk (0.3 ns after it in the
+       benches); the input is sampled as ph1 ends, just after the falling edge, and codes that change near
+       that edge fail the THD row at slow_cold
    * - Source impedance
      - 1 kOhm a side
    * - Load

@@ -184,7 +184,7 @@ datasheet's THD sweep, plots and tables (doc/datasheet.rst).
 
 | Port | Direction | Function |
 |---|---|---|
-| inp, inn | in | differential DAC signal, common mode VDD/2 within 30 mV, through 1 kOhm a side |
+| inp, inn | in | differential DAC signal, common mode VDD/2 within 30 mV, through 1 kOhm a side. The codes change just after a rising edge of clk, as in the benches (0.3 ns after it). The input is sampled as ph1 ends, just after the falling edge of clk; codes that change near that edge fail the THD row at slow_cold. |
 | outp, outn | out | differential output, 0.8 Vpp at full scale, 2 pF load a side |
 | clk | in | 40 MHz clock, 49.5% to 50.5% duty |
 | en | in | enable; the rising edge starts the calibration, low powers down and resets the logic |

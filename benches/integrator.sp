@@ -1,4 +1,4 @@
-integrators of the drawn core settling after a full-scale input step, each judged phase held long
+integrators of the drawn core settling after DAC steps from minus full scale and from mid-scale, each judged phase held long
 * signoff supplies the extracted ota and cint; the other cells come from their schematics
 .include $ROOT/cells/tg_in.spice
 .include $ROOT/cells/tg.spice

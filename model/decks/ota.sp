@@ -125,6 +125,9 @@ lcm3 dcm3 xota3.cmfb 1e9
 .nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(x1p)={vdd/4} v(x1n)={vdd/4} v(trimp1)=0.2 v(trimn1)=0.2
 .nodeset v(v2p)={vdd/2} v(v2n)={vdd/2} v(x2p)={vdd/4} v(x2n)={vdd/4} v(trimp2)=0.2 v(trimn2)=0.2
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(x3p)={vdd/4} v(x3n)={vdd/4} v(trimp3)=0.2 v(trimn3)=0.2
+* each cmfb node near vbn, which it rests on (0.375 V at slow_cold): without this guess mismatch sample 4
+* at slow_cold failed with and without the other node sets once the CMFB's driven-plate gates were widened
+.nodeset v(xota1.cmfb)=0.38 v(xota2.cmfb)=0.38 v(xota3.cmfb)=0.38
 
 .control
 set noaskquit

@@ -1,7 +1,8 @@
 dacsmoothingfilter datasheet
 ============================
 
-.. |run| replace:: the sign-off run of commit fb0e6e2 (``.ci/run`` on a fresh clone, SIGNOFF PASS)
+.. |run| replace:: the sign-off run of commit 53cfe3a (``.ci/run`` on a fresh clone, SIGNOFF FAIL; see the README)
+.. |plotrun| replace:: the sign-off run of commit fb0e6e2 (``.ci/run`` on a fresh clone, SIGNOFF PASS)
 
 dacsmoothingfilter is the transmit-baseband smoothing filter that follows a 10 MS/s DAC on an IHP SG13G2
 radio chip. It is a fully differential, third-order LDI leapfrog switched-capacitor lowpass with a 2 MHz
@@ -76,7 +77,9 @@ Operating conditions
 V1 reaches 0.79 times the input at 2 MHz, so at 1.08 V full scale holds up to about 1.85 MHz before INT1's
 output passes its 0.25 V a side. That limit is the architecture's analysis and has not been swept on the
 transistors. The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C),
-with the settling row also at both ends of the temperature range.
+with the settling row also at both ends of the temperature range. Settling is judged for three DAC steps:
+minus to plus full scale, and mid-scale to either full scale, where each integrator's first integrating
+phase after the step starts with its output at its common mode.
 
 Electrical characteristics
 --------------------------
@@ -87,10 +90,12 @@ ota and cint are simulated from their extracted layout and the other cells from 
 the sign-off labels schematic. Rows named model come from the real-number model with parameters from block
 simulations of the same run. Rows marked stretch are reported without a limit.
 
-The table and the plots were made from |run|, on the circuit before the clock generator lost its
-early-complement capacitors and before THD ran at its converged settings. The sign-off run of commit 22fa910,
-on today's circuit, ended SIGNOFF FAIL (output_swing 0.25402 V at fast_hot, and the image run at slow_cold
-stopped); its figures for the changed rows are in the README, and the table was not generated from it.
+|run| is on today's circuit. It ended SIGNOFF FAIL: output_swing misses at fast_hot (0.2554 V against
+0.25 V, on INT2's n side, listed as unmet), one of the model bench's 27 runs (slow_cold, mismatch sample 4)
+found no operating point for its OTA deck, so model_offset lacks that sample, and one planted fault no
+longer applied to the redrawn ota. The plots and the table of images below are older: they were made from
+|plotrun|, on the circuit before the clock generator lost its early-complement capacitors, before THD ran
+at its converged settings and before the common-mode feedback's driven-plate gates were widened.
 
 .. include:: datasheet_table.rst
 
@@ -100,7 +105,7 @@ noise analysis.
 .. figure:: plots/response.png
 
    Gain of the transistor filter at 250 kHz, 1 MHz and 9 MHz (response bench) and of the real-number model
-   swept from 100 kHz to 10 MHz, at each corner, from |run|.
+   swept from 100 kHz to 10 MHz, at each corner, from |plotrun|.
 
 .. figure:: plots/thd_amplitude.png
 
@@ -114,10 +119,10 @@ Output at the clock rate
 
 The output is a sampled waveform. Within each clock it carries the images of the signal at 40 MHz less
 and plus the tone, and a kick at the start of ph1, when the bottom plate of C12 joins the output with
-INT1's voltage on it, which decays with INT3's recovery (1.18 to 1.39 ns, the kicktau3 that the model bench measured in |run|). A mixer or an anti-alias stage that
+INT1's voltage on it, which decays with INT3's recovery (1.20 to 1.43 ns, the kicktau3 that the model bench measured on the netlists of |run|). A mixer or an anti-alias stage that
 follows must tolerate both. The table gives the images of a 1 MHz tone at half scale (0.4 Vpp differential
 out) against that tone, which scale with the tone, and the largest kick with a 0.8 Vpp differential 9 MHz
-input, all from the response bench of |run| (transistors, the ota and cint extracted).
+input, all from the response bench of |plotrun| (transistors, the ota and cint extracted).
 
 .. include:: datasheet_images.rst
 
@@ -135,9 +140,9 @@ again.
 
 .. figure:: plots/calibration.png
 
-   Differential output and trim code of one calibration at tt (mismatch sample 1), from |run|.
+   Differential output and trim code of one calibration at tt (mismatch sample 1), from |plotrun|.
 
-In |run| the trim reached plus and minus 18.5 to 22.9 mV at the output over the corners (trim_reach,
+In |run| the trim reached plus and minus 18.6 to 23.1 mV at the output over the corners (trim_reach,
 transistors), an LSB of 1.2 to 1.5 mV, which covers the untrimmed budget of 12 mV plus four comparator sigma. The calibrated offset is
 at most about one LSB, because the comparator resolves the output only as finely as the search's last
 step. The model bench also runs the cases too long for transistors in CI: forced offsets at the ends of
@@ -152,9 +157,8 @@ of each state is the bracket between the highest comparator input decided low an
 high. Each of the ten decisions is judged against the trip point of its own swap state, with the held
 output reversed for the swapped search. A decision within 0.2 mV of the bracket is counted as close and
 not judged; the post step prints the close decisions, both trip points, their difference and the
-threshold that the decisions themselves fit best beside the count. The table's figure for this row comes from
-|run|, which still judged the decisions against that fitted threshold; the sign-off run of commit 22fa910
-counted no decision against the trip points on seeds 1 to 3 at any corner.
+threshold that the decisions themselves fit best beside the count. In |run| no decision went against its
+state's trip point on seeds 1 to 3 at any corner.
 
 Power and area
 --------------

@@ -117,6 +117,12 @@ trim fault's copy) the deck with its node sets failed only in slow_cold sample 1
 slow_cold samples 5, 7 and 8 and in tt nominal, but never both. The bench therefore runs the OTA deck a
 second time without its .nodeset lines when its operating point fails, and says so on its error output.
 
+Once the common-mode feedback's driven-plate gates were widened, mismatch sample 4 at slow_cold found no
+operating point with or without those node sets (sign-off run of commit 53cfe3a), so model_offset lacked
+that sample. A node set on each cmfb node at 0.38 V, near the vbn that it rests on, mended it:
+``signoff sim signoff/dacsmoothingfilter.toml model --samples 8`` then gave all 27 runs a value with no
+second operating point (model offsets of 0.07 to 0.86 mV, 0.389 mV in that sample).
+
 The model bench
 ---------------
 

@@ -663,3 +663,29 @@ After that run the image deck took the default chgtol of 1e-14 over the 5e-14 of
 as the calibration had: ``signoff sim signoff/dacsmoothingfilter.toml image --corner slow_cold`` then ran
 through (61.54 dB, against 61.6 dB in the run of commit fb0e6e2 at 5e-14). Its other corners were not rerun,
 and the other decks that keep 5e-14 (response, settling, startup) ran through at every corner in that run.
+
+The sign-off run of commit 53cfe3a
+----------------------------------
+
+``.ci/run`` on a fresh clone of commit 53cfe3a, with an empty HOME and nothing else running, took 33948 CPU
+seconds of user time (566 CPU minutes) and 77 minutes 36 s of wall time, and ended SIGNOFF FAIL on the
+filter's configuration (output_swing, listed; no operating point in one model run; one planted fault that no
+longer applied), so the drawn core's configuration did not run. Measured from each deck being written to its
+last output: calibration 18002 s for its 9 runs (up to 35 minutes each), thd 3532 s (up to 20 minutes a
+corner), settling 2590 s, the model bench 2586 s for its 27 runs, response 1668 s, powerdown 1023 s, image
+800 s, startup 682 s, clkgen 660 s, comparator 563 s, headroom 556 s, stability 457 s, strobe 156 s, flow 83 s,
+trim 54 s and noise 29 s; the three planted faults took 436 s of the run's wall time.
+
+The settling deck now runs three transients, the step from minus to plus full scale to 1.51 us and the two
+steps from mid-scale to 1.36 us each, every one from its own start at zero, so a run costs about 2.1 times
+the single step before (1218 s for the six runs of the sign-off run of commit 22fa910). The same deck serves
+the drawn core's integrator bench: ``signoff sim signoff/dacsmoothingfilter_core.toml integrator`` took
+3091 s of user time for its four runs on a machine with other simulations running. The widened gates of the
+common-mode feedback cost time points as well: the same mid-scale settling transient at slow_cold took 205 s
+of user time with them and 186 s with the NMOS boost doubled instead, both on a machine running five other
+simulations. The calibration runs went from 26 to 28 minutes to up to 35 minutes.
+
+After that run the model bench's OTA deck got a node set on each cmfb node, and the planted fault
+cmfb_refresh_phase was written again against the redrawn ota; each was checked by its own runs, named in the
+README, not by a whole sign-off. The drawn core's configuration, run alone on commit bcfe8b4, took 1716 s of
+user time and 7 minutes 37 s of wall time and ended SIGNOFF PASS.

@@ -94,3 +94,18 @@ Attempts
    is slowest. signoff sim of the stability bench at every corner: differential margins from 72.1
    degrees, common-mode margins from 99.3 degrees, gain-boost margins from 70.2 degrees, DC gain from
    72.8 dB. The ota grew from 37415 um2 to 41037 um2.
+
+The other rows to watch, on the same netlists (commit 926f0d4), each at the corners named:
+
+- start-up (signoff sim, every corner): at most 0.775 us, at slow_cold;
+- clock generator (signoff sim, every corner, nominal and seeds 1 to 3), whose bench loads carry the new
+  gates: gaps 0.2408 to 0.653 ns, leads 0.2544 to 0.3581 ns;
+- thd at slow_cold and tt: -64.16 dB and -70.76 dB, the largest swing 0.2402 V and 0.2468 V a side. These
+  two ran as signoff wrote their decks, through ngspice directly with no time-out, because the signoff sim
+  runs stopped at the bench's default time-out of 30 minutes while other simulations shared the machine;
+  the thd run at slow_cold took 2039 s of user time. The bench now has a time-out of 60 minutes;
+- calibration at slow_cold, seeds 1 to 3 (signoff sim): calibrated offsets of 0.12 to 0.94 mV, no
+  decision against its trip point, done at 8.525 us;
+- model (signoff sim, nominal at every corner): agreement within 0.138 dB, forced offsets 0.463 to 1.015 mV.
+
+The whole sign-off of the changed circuit is in the README.

@@ -27,76 +27,80 @@ into the analog blocks by kit standard cells.
 
 ## Results
 
-The last sign-off run, `.ci/run` on a fresh clone of commit 22fa910 with an empty HOME, ended **SIGNOFF FAIL**
-for the filter: 48 of its 50 rows and all 3 planted faults passed, output_swing missed (0.25402 V at fast_hot
-against 0.25 V, INT2's n side, now that every side is read at the THD deck's converged settings) and the image
-run at slow_cold stopped on a time step too small. The drawn core's configuration did not run, since make stops
-at the first configuration that fails. Both misses are open: output_swing is listed in `signoff/pending`, and the
-image deck now keeps the default chgtol (doc/simulation_time.rst). The run took 72 minutes 29 s and 533 CPU
-minutes, over the 60 and 450 that the architecture holds, which is listed as well.
+The last sign-off run, `.ci/run` on a fresh clone of commit 53cfe3a with an empty HOME, ended **SIGNOFF FAIL**
+for the filter: 48 of its 50 rows and 2 of its 3 planted faults passed. output_swing missed at fast_hot (0.2554 V
+against 0.25 V, INT2's n side), which is listed in `signoff/pending`. The model bench's OTA deck found no operating
+point in mismatch sample 4 at slow_cold, so model_offset had no value there, and the planted fault
+cmfb_refresh_phase no longer applied to the redrawn ota. Both are mended after that run (commit bcfe8b4) and were
+checked by their own runs, not by a whole sign-off: `signoff sim signoff/dacsmoothingfilter.toml model
+--samples 8` gave all 27 model runs a value (doc/model.rst), and in `signoff run signoff/dacsmoothingfilter.toml
+--only faults` each of the three patched copies failed its row (startup 1.45 us, calibration_forced_offsets
+3.2464 mV, logic_bench 4 failed checks); that run's clean pass over the same rows, which reruns the nine
+calibrations, was stopped unfinished, so the faults check has no verdict of its own. The drawn core's configuration did not run, since make stops at the first
+configuration that fails. The run took 77 minutes 36 s and 566 CPU minutes, over the 60 and 450 that the
+architecture holds, which is listed as well.
 
-In both runs every transistor figure is the worst at its corner, with the ota and the cint simulated from
+In that run every transistor figure is the worst at its corner, with the ota and the cint simulated from
 their drawn layout (Magic's capacitance extraction, with the fingers of each device merged) and every other
 cell from its schematic with estimated junction and wire loads; rows named model come from the real-number
-model with parameters from block simulations of the same run.
-
-Figures of that run (transistors, as above) for the rows that this step changed: clock gaps 0.2432 to 0.6491 ns and leads 0.2515 to
-0.3540 ns (nominal and seeds 1 to 3 at every corner), THD -70.96, -62.63 and -73.08 dB at tt, slow_cold and
-fast_hot, calibrated offset 0.050 to 0.628 mV, no decision against its trip point on seeds 1 to 3 at any corner,
-the strobe's decisions all right, and the power-down current 0.0743 uA at tt, 0.0234 uA at slow_cold and
-3.86 uA at fast_hot (powerdown_current, reported). The table below is from the last passing run, `signoff run`
-at commit fb0e6e2, on the circuit before the clock generator lost its early-complement capacitors.
+model with parameters from block simulations of the same run. The table below is from that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.6 dB | 61.6 dB | 61.9 dB | image |
-| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.030 dB | 0.048 dB | response |
-| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.4 dB | 43.4 dB | 43.5 dB | response |
-| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -70.5 dB | -62.2 dB | -73.1 dB | thd |
-| peak swing a side of every OTA output | at most 0.25 V | 0.242 V | 0.237 V | 0.246 V | thd |
-| supply power | at most 6 mW at tt | 5.67 mW | | | response |
-| settling to 0.1% against the held phase, worst integrator, -20 C and 85 C | at most 11 ns | 8.83 ns | 10.66 ns | 8.11 ns | settling |
-| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.70 us | 0.80 us | 0.58 us | startup |
-| phase margin, differential, every OTA in both phases | at least 60 deg | 72.6 deg | 70.9 deg | 72.3 deg | stability |
-| phase margin, common mode | at least 45 deg | 99.3 deg | 95.0 deg | 100.7 deg | stability |
-| phase margin, every gain-boost loop | at least 60 deg | 70.5 deg | 70.5 deg | 71.1 deg | stability |
+| image rejection, DAC staircase, 9 MHz image below the 1 MHz tone | at least 30 dB | 61.8 dB | 61.7 dB | 61.8 dB | image |
+| gain at 1 MHz against 250 kHz, sine | at most 0.5 dB | 0.046 dB | 0.029 dB | 0.048 dB | response |
+| attenuation at 9 MHz against 250 kHz, sine | at least 30 dB | 43.4 dB | 43.4 dB | 43.6 dB | response |
+| THD at 625 kHz, 0.8 Vpp differential out | at most -60 dB | -70.8 dB | -64.2 dB | -72.9 dB | thd |
+| peak swing a side of every OTA output, both sides | at most 0.25 V | 0.247 V | 0.240 V | 0.255 V (missed, listed) | thd |
+| supply power | at most 6 mW at tt | 5.57 mW | | | response |
+| settling to 0.1% against the held phase, worst integrator, steps from minus full scale and from mid-scale, -20 C and 85 C | at most 11 ns | 8.87 ns | 10.02 ns | 8.21 ns | settling |
+| start-up, output common mode within 20 mV, from either rail | at most 1 us | 0.68 us | 0.78 us | 0.60 us | startup |
+| phase margin, differential, every OTA in both phases | at least 60 deg | 72.3 deg | 72.3 deg | 72.1 deg | stability |
+| phase margin, common mode | at least 45 deg | 100.8 deg | 99.3 deg | 101.0 deg | stability |
+| phase margin, every gain-boost loop | at least 60 deg | 70.4 deg | 70.2 deg | 71.1 deg | stability |
 | OTA DC gain | at least 66 dB | 75.1 dB | 72.8 dB | 76.3 dB | stability |
 | input pair gate-source voltage | at most 0.6 V | 0.469 V | 0.531 V | 0.390 V | headroom |
-| input pair tail voltage | at least 0.15 V | 0.411 V | 0.254 V | 0.583 V | headroom |
+| input pair tail voltage | at least 0.15 V | 0.411 V | 0.258 V | 0.582 V | headroom |
 | input switch on-resistance, 0.2 V to 1.0 V | at most 500 Ohm | 108 Ohm | 409 Ohm | 60 Ohm | switch |
 | branch switch on-resistance, 0.2 V to 0.9 V | at most 600 Ohm | 147 Ohm | 582 Ohm | 80 Ohm | switch |
-| phase widths | at least 11.5 ns | 11.98 ns | 11.83 ns | 12.03 ns | clkgen |
-| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.219 ns | 0.696 ns | 0.208 ns | clkgen |
-| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.252 ns | 0.385 ns | 0.207 ns | clkgen |
-| comparator clock after ph1 rises, seeds 1 to 3 | at least 4 ns | 6.08 ns | 6.29 ns | 5.69 ns | strobe |
-| comparator clock ahead of the first switching edge | at least 3 ns | 5.55 ns | 5.04 ns | 6.12 ns | strobe |
+| phase widths | at least 11.5 ns | 11.93 ns | 11.77 ns | 11.99 ns | clkgen |
+| non-overlap gaps, nominal and seeds 1 to 3 | 0.2 ns to 0.7 ns | 0.247 to 0.555 ns | 0.292 to 0.653 ns | 0.241 to 0.525 ns | clkgen |
+| early lead, nominal and seeds 1 to 3 | 0.2 ns to 0.4 ns | 0.269 to 0.301 ns | 0.308 to 0.358 ns | 0.254 to 0.275 ns | clkgen |
+| comparator clock after ph1 rises, seeds 1 to 3 | at least 4 ns | 6.00 ns | 6.17 ns | 5.59 ns | strobe |
+| comparator clock ahead of the first switching edge | at least 3 ns | 5.64 ns | 5.17 ns | 6.18 ns | strobe |
 | comparator decision, 0.2 mV to 50 mV about its trip point | at most 5 ns | 1.44 ns | 2.10 ns | 1.28 ns | comparator |
 | comparator offset sigma, 12 seeds (every sample within 6 mV) | at most 1.5 mV | 0.53 mV | 0.51 mV | 0.67 mV | comparator |
-| trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.6 mV | 18.5 mV | 22.9 mV | trim |
-| trim steps, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 1.18 | 1.19 | 1.18 | trim |
-| output offset after calibration, transistors, seeds 1 to 3 | at most 3 mV | 0.27 mV | 0.62 mV | 0.25 mV | calibration |
-| decisions against the held output and a fitted threshold (that run's measure), seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
-| untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 0.38 to 1.78 mV | 0.03 to 1.60 mV | 0.78 to 2.00 mV | calibration |
+| trim reach at the output, seeds 1 to 3 | at least 18 mV | 20.7 mV | 18.6 mV | 23.1 mV | trim |
+| trim steps, seeds 1 to 3 (no reversed step at any corner) | 0.5 to 1.5 LSB | 0.89 to 1.18 | 0.90 to 1.19 | 0.88 to 1.18 | trim |
+| output offset after calibration, transistors, seeds 1 to 3 | at most 3 mV | 0.45 mV | 0.94 mV | 1.06 mV | calibration |
+| decisions against their own swap state's trip point, seeds 1 to 3 | none | 0 | 0 | 0 | calibration |
+| untrimmed output offset, mean of codes 15 and 16, seeds 1 to 3 (reported) | none | 1.12 to 1.88 mV | 1.55 to 1.87 mV | 0.63 to 2.08 mV | calibration |
 | calibration done after enable | at most 10 us | 8.53 us | 8.53 us | 8.53 us | calibration |
-| output offset after calibration, model, nominal and seeds 1 to 8 | at most 3 mV | 1.04 mV | 0.61 mV | 1.38 mV | model |
-| model against transistors, attenuation at 9 MHz | at most 1 dB | 0.098 dB | 0.174 dB | 0.101 dB | model |
+| output offset after calibration, model, nominal and seeds 1 to 8 | at most 3 mV | 0.86 mV | 0.79 mV (seed 4 gave no value) | 0.86 mV | model |
+| model against transistors, attenuation at 9 MHz | at most 1 dB | 0.126 dB | 0.126 dB | 0.138 dB | model |
 | model calibration with forced offsets of 12 mV and 6 mV, all signs | at most 3 mV | 0.78 mV | 0.69 mV | 1.01 mV | model |
 | model calibration with the DAC at either full scale, a running tone, and en pulsed low | at most 3 mV | 0.66 mV | 0.59 mV | 0.73 mV | model |
-| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 261 uVrms | 238 uVrms | 324 uVrms | noise |
+| output noise 0 to 2 MHz, estimate (stretch) | at most 200 uVrms | 259 uVrms | 235 uVrms | 323 uVrms | noise |
 
 The power at slow_cold and fast_hot is not judged, since the specification sets the power limit at tt only. The
 noise row is a stretch goal and gates nothing; its estimate is pessimistic (doc/noise.rst). The model's seeds draw
 the mismatch of its block decks only, so they are statistically equivalent draws to the whole IP's samples of the
 same number, not the same draws (doc/model.rst).
 
-The output swing row is met since the top-plate gates were balanced: the pmos of tg_top was cut from 56 um to
-16 um so that its overlap charge cancels the nmos's (doc/failures/output_swing_kick.rst, two recorded attempts).
-The clock generator drives the filter's own gates with no dummy load: its early complements' drivers are sized
-for their gates and lines, and the clkgen and strobe benches load every line with the kit switch devices that it
-drives (doc/failures/clkgen_real_loads.rst). THD is simulated at reltol 1e-4 and chgtol 1e-15, which converge it
-at slow_cold (doc/simulation_time.rst). The drawn core, signoff/dacsmoothingfilter_core.toml, ended SIGNOFF PASS
-in the same clone: DRC clean, LVS matched, the extracted integrator settling within its limit at slow_cold and
-85 C and the planted dummy-row fault caught. The ota covers 37415 um2 and the cint 10310 um2.
+The settling row judges three DAC steps in each run: from minus to plus full scale, each integrator in the
+phase of its largest step, and from mid-scale to plus and to minus full scale, each integrator in its first
+integrating phase after the step, where its output starts at its common mode. The common-mode feedback's
+sense units join the outputs through gates at mid-supply that are 0.2 um long, 4 um NMOS and 8 um PMOS; the
+minimum gates before them left a differential tail of about 8 ns at slow_cold (doc/failures/settling_mid_scale.rst).
+The output swing row misses at fast_hot by 5.4 mV, on INT2's n side (listed). The clock generator drives the
+filter's own gates with no dummy load: its early complements' drivers are sized for their gates and lines, and
+the clkgen and strobe benches load every line with the kit switch devices that it drives
+(doc/failures/clkgen_real_loads.rst). THD is simulated at reltol 1e-4 and chgtol 1e-15, which converge it at
+slow_cold (doc/simulation_time.rst). The drawn core's configuration, signoff/dacsmoothingfilter_core.toml, did
+not run in that sign-off; `signoff run signoff/dacsmoothingfilter_core.toml` on commit bcfe8b4, whose
+netlists are the same, ended SIGNOFF PASS: DRC clean, LVS matched, the extracted integrators settling in
+10.02 ns at worst (slow_cold, 85 C) and the planted dummy-row fault caught. The ota covers 41037 um2 and the
+cint 10310 um2.
 
 The decisions row counts the calibration decisions that went against the comparator's own trip point. After
 the calibration the bench lets en fall, holds clk low, forces the outputs through 1 Ohm onto a differential ramp
@@ -107,10 +111,7 @@ and not judged. The threshold that the decisions themselves fit best is printed 
 two states' trip points differ by up to 2.4 mV at slow_cold, the kick of the comparator's input pair through
 the swap gates in use (doc/failures/comparator_kick_through_swap_gates.rst).
 
-That passing run of `.ci/run` (commit fb0e6e2) took 17213 CPU seconds of user time and 45 minutes 35 s of wall time on 8 cores with nothing
-else running (287 CPU minutes), against 350 and 50.
-
-The calibration logic's rows, from the same run:
+The calibration logic's rows, from the sign-off run of commit 53cfe3a:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|

@@ -119,7 +119,8 @@ Output at the clock rate
 
 The output is a sampled waveform. Within each clock it carries the images of the signal at 40 MHz less
 and plus the tone, and a kick at the start of ph1, when the bottom plate of C12 joins the output with
-INT1's voltage on it, which decays with INT3's recovery (1.20 to 1.43 ns, the kicktau3 that the model bench measured on the netlists of |run|). A mixer or an anti-alias stage that
+INT1's voltage on it, which decays with INT3's recovery (1.20 to 1.43 ns, the kicktau3 that ``signoff sim signoff/dacsmoothingfilter.toml model --samples 0``
+measured at commit 926f0d4, whose netlists are those of |run|, on the extracted ota). A mixer or an anti-alias stage that
 follows must tolerate both. The table gives the images of a 1 MHz tone at half scale (0.4 Vpp differential
 out) against that tone, which scale with the tone, and the largest kick with a 0.8 Vpp differential 9 MHz
 input, all from the response bench of |plotrun| (transistors, the ota and cint extracted).
@@ -180,10 +181,11 @@ it to vss.
      - Source
    * - three ota
      - 123,111 um2
-     - drawn, 41,037 um2 each, as signoff's DRC of the drawn core printed it
+     - drawn, 41,037 um2 each, as ``signoff run signoff/dacsmoothingfilter_core.toml`` printed it at commit
+       bcfe8b4
    * - four cint (C01, C02 as two, C03)
      - 41,238 um2
-     - drawn, 10,310 um2 each from the drawn core's sign-off
+     - drawn, 10,310 um2 each, from the same run
    * - eight branches with their switches, and the padding capacitors
      - 27,500 to 69,300 um2
      - estimate, 5,500 um2 of devices at 5.0 to 12.6 times
